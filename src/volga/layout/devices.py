@@ -1,12 +1,3 @@
-"""Devices from the kit's SG13_dev PCells, flattened into the cell, and ties drawn from the rules.
-
-A MOS is placed by the lower-left corner of its Activ. Only mask layers are kept (Activ, GatPoly,
-Cont, pSD, NWell, ThickGateOx); the PCell's Metal1, pin, text and marker shapes are dropped, because
-each cell routes its own Metal1 (contacts near a rail are dropped to keep M1.b from it).
-
-    column 0   gate 0   column 1   gate 1   column 2 ...       (x, in the order drawn)
-      S          G         D          G         S
-"""
 from __future__ import annotations
 
 import os
@@ -22,6 +13,7 @@ from . import template as T
 from .canvas import Canvas
 from .rules import DBU_UM, rule, snap
 
+# only mask layers are kept from a PCell: each cell draws its own Metal1, and drops contacts near a rail
 KEEP = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
         "ThickGateOx.drawing")
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -186,3 +178,88 @@ def tie(canvas: Canvas, kind: str, x1: float, y1: float, x2: float, y2: float) -
             canvas.box("Cont.drawing", cx, cy, cx + a, cy + a)
             conts.append((cx, cy, snap(cx + a), snap(cy + a)))
     return conts
+
+
+@dataclass
+class Chain:
+    """Devices in one diffusion strip, gate k between nodes k and k + 1 (x centres).
+
+    With top set, the Activ of every device hangs from edge (a PMOS row under the VDD rail);
+    otherwise it stands on edge. Where two widths meet, the Activ steps at the near edge of the
+    node's contacts: the wider gate keeps Act.c of drain or source, the narrower one Gat.d.
+    """
+    model: str
+    nodes: list[float]
+    widths: list[float]
+    l: float
+    edge: float
+    top: bool
+
+    def span(self, k: int) -> tuple[float, float]:
+        w = self.widths[k]
+        return (snap(self.edge - w), self.edge) if self.top else (self.edge, snap(self.edge + w))
+
+    def gate(self, k: int) -> tuple[float, float]:
+        mid = (self.nodes[k] + self.nodes[k + 1]) / 2
+        return snap(mid - self.l / 2), snap(mid + self.l / 2)
+
+    def node_span(self, k: int) -> tuple[float, float]:
+        near = [self.span(i) for i in (k - 1, k) if 0 <= i < len(self.widths)]
+        return max(s[0] for s in near), min(s[1] for s in near)
+
+
+THIN = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def chain(canvas: Canvas, model: str, nodes: list[float], widths: list[float], l: float, edge: float,
+          top: bool) -> Chain:
+    """Draw the Activ and the gates (GatPoly over the Activ with Gat.c end caps) of one strip."""
+    if model not in THIN:
+        raise VolgaError(f"{canvas.name}: a diffusion chain is drawn for thin-oxide devices only, not {model}")
+    if len(nodes) != len(widths) + 1:
+        raise VolgaError(f"{canvas.name}: {len(widths)} devices need {len(widths) + 1} nodes, not {len(nodes)}")
+    c = Chain(model, nodes, widths, l, snap(edge), top)
+    half = snap(rule("Cnt.a") / 2 + rule("Cnt.c"))
+    pitch = snap(l + 2 * rule("Cnt.f") + rule("Cnt.a"))
+    steps = [nodes[0] - half]
+    for k in range(1, len(widths)):
+        left, right = widths[k - 1], widths[k]
+        shift = 0.0 if left == right else rule("Cnt.a") / 2 * (1 if left > right else -1)
+        steps.append(snap(nodes[k] + shift))
+    steps.append(nodes[-1] + half)
+    for k in range(len(widths)):
+        if snap(nodes[k + 1] - nodes[k]) < pitch:
+            raise VolgaError(f"{canvas.name}: nodes {nodes[k]} and {nodes[k + 1]} are closer than the "
+                             f"contacted pitch {pitch}")
+        y1, y2 = c.span(k)
+        canvas.box("Activ", steps[k], y1, steps[k + 1], y2)
+        g1, g2 = c.gate(k)
+        canvas.box("GatPoly", g1, y1 - rule("Gat.c"), g2, y2 + rule("Gat.c"))
+    return c
+
+
+def node_metal(canvas: Canvas, ch: Chain, k: int, lo: float | None = None, hi: float | None = None,
+               net_to: float | None = None) -> tuple[float, float, float, float]:
+    """Contacts of node k, spread evenly over the Activ that both its devices share and within
+    [lo, hi] with their M1.c1 end caps, and Metal1 over them (on to net_to, a rail, if given).
+    Returns the Metal1 box."""
+    a, b, enc, cap = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.c"), rule("M1.c1")
+    y1, y2 = ch.node_span(k)
+    y1, y2 = snap(y1 + enc), snap(y2 - enc)
+    if lo is not None:
+        y1 = max(y1, snap(lo + cap))
+    if hi is not None:
+        y2 = min(y2, snap(hi - cap))
+    n = int((y2 - y1 + b) / (a + b) + 1e-9)
+    if n < 1:
+        raise VolgaError(f"{canvas.name}: no contact fits node {k} of the {ch.model} chain between {y1} and {y2}")
+    y0 = snap(y1 + (y2 - y1 - (n * a + (n - 1) * b)) / 2)
+    x = ch.nodes[k]
+    for i in range(n):
+        cy = snap(y0 + i * (a + b))
+        canvas.box("Cont.drawing", x - a / 2, cy, x + a / 2, cy + a)
+    m1 = [snap(x - a / 2), snap(y0 - cap), snap(x + a / 2), snap(y0 + n * a + (n - 1) * b + cap)]
+    if net_to is not None:
+        m1[1], m1[3] = min(m1[1], net_to), max(m1[3], net_to)
+    canvas.box("Metal1", *m1)
+    return tuple(m1)

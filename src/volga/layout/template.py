@@ -1,16 +1,3 @@
-"""The Volga row template (architecture section 3): every number here is derived from the kit's tables.
-
-    y = 5.04  ===== VDD rail (Metal1, 0.48 wide, centred on the edge) ======
-              |  P+ Activ  (pSD band and NWell from y = 2.52 up)         |
-    y = 2.52  - - - NWell / pSD edge - - - - - - - - - - - - - - - - - - -
-              |  N+ Activ                                                |
-    y = 0.84  ----- VGND strip (Metal2, 0.30 wide) in cells on VGND -----
-    y = 0     ===== VSS rail (Metal1, 0.48 wide, centred on the edge) ======
-
-12 Metal1 tracks of the technology LEF's Metal1 pitch make the height; the site is one Metal2 pitch
-wide. Metal1 tracks run at y = k * 0.42 and Metal2 tracks at x = 0.24 + k * 0.48 (half a site in, so
-that no track lies on a cell edge). Rows flip (MX) and share rails.
-"""
 from __future__ import annotations
 
 import re
@@ -42,7 +29,7 @@ M2_PITCH = lef_pitch("Metal2")             # 0.48, vertical
 HEIGHT = snap(TRACKS * M1_PITCH)           # 5.04
 SITE_W = M2_PITCH                          # 0.48
 SITE = "vo_site"
-M2_X_OFFSET = snap(SITE_W / 2)             # Metal2 tracks at 0.24 + k * 0.48
+M2_X_OFFSET = snap(SITE_W / 2)             # Metal2 tracks half a site in, none on a cell edge
 
 RAIL_W = SITE_W                            # Metal1 rails, 0.48 wide, centred on y = 0 and y = HEIGHT
 NWELL_Y = snap(HEIGHT / 2)                 # 2.52: NWell and pSD band edge
@@ -62,11 +49,12 @@ N_TOP_HV = snap(NWELL_Y - rule("NW.d1"))   # 1.90
 P_BOT_LV = snap(NWELL_Y + rule("NW.c"))    # 2.83
 RAIL_CLEAR = snap(RAIL_W / 2 + rule("M1.b"))   # 0.42: signal Metal1 keeps M1.b from the rails
 
-# Side margins that let any two cells abut in every flip:
-#  - vo_tap's substrate-tie pSD band reaches both side edges, so N+ Activ keeps pSD.d (0.18) from them;
-#  - P+ Activ keeps half of Act.b from them, so two neighbours keep Act.b between them.
+# side margins that let any two cells abut in every flip
+# vo_tap's substrate-tie pSD band reaches both side edges, so N+ Activ keeps pSD.d from them. P+ Activ
+# keeps half of Act.b from them, and NW.c inside the VDD NWell, which ends NWELL_SIDE past the edge
+# beside a vo_fsw_N (it has no VDD band below its top strip).
 N_EDGE = snap(rule("pSD.d"))               # 0.18
-P_EDGE = snap_up(rule("Act.b") / 2)       # 0.105, half of Act.b rounded up to the grid
+P_EDGE = snap_up(max(rule("Act.b") / 2, rule("NW.c") - NWELL_SIDE))   # 0.24
 
 
 # Cells with no VDD band (vo_fsw_N, vo_tap) carry strips along the top edge, so that the row's VDD NWell
