@@ -133,6 +133,23 @@ their gate contacts between y = 0.95 and NW.d1 under the top strip (y 4.04, abou
 of at most about 1.3 um, on or over the 10% line at ss (run S1: 1.5 um gives 8.57%, 1.0 um 15.7%);
 and the upper row's sources would have to cross the VGND strip on Metal2 to reach VSS.
 
+The sketch shows the cell for N footer fingers, with the island at the left and the footer at the
+right. The N+ Activ of the footer keeps NW.d1 ("SG13G2 Layout Rules", section 5.1) from the island,
+from the top strip and from the VDD NWell of the right neighbour.
+
+```
+    y 5.04 ======================================== VDD ===  VDD NWell and pSD strips along the top
+                                           SLEEP [==o=====o=== ... ===o==]  Metal1 track, gate contacts
+                 +-- island: NWell on VGND --+          |G    |G          |G
+      PARK [=============o G                 |     S  |  D  |  S  ...   |  S     MF: N fingers
+                 |   D   MP   S   [ntap]     |     |     |     |          |  |     (sg13_hv_nmos)
+                 |   sg13_hv_pmos            |     |     |     |          |  |
+                 +---------------------------+     |     |     |          |  |
+    y 0.84 ---------- VGND Metal2 strip, full width: Via1 from MP S, the ntap, every MF D ----
+    y 0    ======================================== VSS ===  MP D and every MF S
+           x: 0  ISLAND_X_MARGIN        island  NW.d1  footer Activ    TGO.a + TGO_EDGE  width
+```
+
 - ThickGateOx: one box over the cell but TGO_EDGE = TGO.e / 2 (0.43 um) along every edge, so that two
   abutting vo_fsw keep TGO.e (0.86) and any neighbour's thin Activ keeps TGO.b (0.27); the footer's
   Activ starts TGO_EDGE + Gat.c + TGO.c (the PCell's oxide below its Activ) above VSS.

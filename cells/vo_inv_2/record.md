@@ -22,12 +22,41 @@ Y = !A on VSS (Volga architecture, section 2): the victim chain's inverter and t
 - The kit cell has 2.24/1.48 um in two fingers; ours has 0.87 times that width, and so a smaller input
   (3.24 against 3.72 um of gate).
 
+## Layout
+
+The two devices stand in one column of gates, the NMOS below the NWell edge at y = 2.52 and the PMOS
+above it. The sources run on Metal1 into the rails, the drain columns are joined by one Metal1 column
+as Y, and the gates are joined by poly to a contact for A at x = 0.24, y = 2.34, between the device
+bands. The Activ starts at x = 0.315, which keeps N_EDGE and P_EDGE from the left edge and leaves room
+for the A pin column.
+
+```
+    y 5.04 ===================== VDD =====================
+             | S col  |gate|  D col (Y)     |
+             |  MP0 sg13_lv_pmos            |  P+ from P_BOT_LV
+    y 2.52 - - - - - - | - - -  +------+ - - - NWell - -
+            [A] poly --+        |  Y   |   A on Metal1 at (0.24, 2.52)
+                       |        +------+   Y on Metal1 at (1.20, 2.52)
+             |  MN0 sg13_lv_nmos            |  N+ below N_TOP_LV
+    y 0    ===================== VSS =====================
+             x: 0   A   S  G  D  Y  1.44
+```
+
+Each pin covers the Metal1 track line y = 2.52 and a Metal2 track.
+
+| pin | layer | over | Metal2 track |
+|---|---|---|---|
+| A | Metal1 | the poly contact, with M1.c1 end caps | x = 0.24 |
+| Y | Metal1 | the drain column, with a pad on the track line | x = 1.20 |
+
 ## Against the kit cell
 
 Bench `kit_inv` (both cells as signoff's Magic extracts them), from `HOME=$(mktemp -d) bash .ci/run`
 on a clean clone of main, 2026-12-22: FO4 delay 59.27 against 60.88 ps (typ_1p20V_25C) and 92.86
 against 95.53 ps (slow_1p08V_125C); energy per input cycle into FO4 35.17 against 40.45 fJ and 27.64
-against 31.70 fJ; VDD leakage 78.6 against 91.5 pW and 541 against 602 pW. The comparison and what it
-leaves out are in "vo_inv_2 against the kit's sg13g2_inv_2" (docs).
+against 31.70 fJ; VDD leakage 78.6 against 91.5 pW and 541 against 602 pW. The run is described in
+"vo_inv_2 against the kit's sg13g2_inv_2", section "The run", and what the comparison leaves out in
+section "Differences between the cells" of the same document.
 
-Not yet measured: Liberty tables and arcs (the characteriser, architecture section 13, step 2).
+Liberty tables and arcs are not yet measured. They come from the characteriser, step 3 of the order
+of work in "Volga architecture", section 13.
