@@ -1,13 +1,3 @@
-# Volga: the README's commands.
-#   make        set up what is missing, netlist and build every cell, then `signoff run signoff/volga.toml`
-#   make test   the tests (pytest)
-#   make clean  remove build/ (make distclean also removes .venv/)
-#
-# The `volga` used is the one on PATH if its Python imports this tree's package (an activated venv of
-# this checkout); otherwise make builds .venv/ with $(PYTHON) and installs the package there
-# (pip install -e '.[test]'). Each stage prints its time. Sign-off fails the make on SIGNOFF FAIL or
-# SIGNOFF ERROR (signoff then exits 1 or 2 as well); SIGNOFF OPEN passes the make but is not signed off.
-
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
@@ -52,11 +42,11 @@ build: netlist
 	@TIMEFORMAT="stage build: %R s"; time ( set -e; \
 	  for cell in $(CELLS); do $(VOLGA) build $$cell; done )
 
-# The kit's sg13g2_inv_2 as signoff's Magic extracts it, for the kit_inv comparison bench (build/ only).
+# kit cells as signoff's Magic extracts them, for the comparison benches
 kitref: build
-	@TIMEFORMAT="stage kitref: %R s"; time signoff extract $(SIGNOFF_CONFIG) sg13g2_inv_2
+	@TIMEFORMAT="stage kitref: %R s"; time signoff extract $(SIGNOFF_CONFIG) sg13g2_inv_2 sg13g2_dfrbpq_1
 
-# volga's folder goes first on PATH: the [[fault]] builds in signoff's copy run `volga build`.
+# volga's folder goes first on PATH, since the [[fault]] builds in signoff's copy run `volga build`
 signoff: build kitref
 	@mkdir -p build
 	@TIMEFORMAT="stage signoff: %R s"; time ( set -o pipefail; export PATH="$(VOLGA_BIN):$$PATH"; \

@@ -1,8 +1,3 @@
-"""What the benches' Python drivers share: one error type, numbers, signoff's environment, the vdd check.
-
-Each driver (benches/fsw.py, benches/kit_inv.py) is run by signoff as `python3 benches/NAME.py`, so
-this module sits beside them and is imported by name.
-"""
 from __future__ import annotations
 
 import math

@@ -73,19 +73,24 @@ def draw(net: Subckt) -> Canvas:
         node_metal(c, n, j, net_to=0.0)
 
     # route crossings: each drain node's P and N columns joined by a Metal2 bar over the channel
-    crossing = {}
+    drops = {0: [t2], 2: [t1, t3], 5: [level_a], 8: [level_b], 9: [level_a], 12: [level_b]}
     for k in (0, 2, 4, 5, 8, 9, 12):
         p, n, j = node(k)
         pm = node_metal(c, p, j)
         node_metal(c, n, j, net_to=n_via)
         p_low = min(pm[1], snap(pm[3] - snap_up(rule("M1.d") / (2 * via_side))))
-        assert p_low >= t1 + via_side + m1b - 1e-9, f"node {k}: P column at {p_low} meets level T1"
-        c.box("Metal1", x[k] - via_side, p_low, x[k] + via_side, pm[3])
+        if x[2] < x[k] < x[8]:                # under level T1, another net
+            assert p_low >= t1 + via_side + m1b - 1e-9, f"node {k}: P column at {p_low} meets level T1"
         p_via = snap(p_low + via_pad)
+        top_drop = max(drops.get(k, [0.0]))
+        if p_via - top_drop < rule("V1.a") + rule("V1.b"):
+            # the column reaches down to its own net's line: the drop's via serves both
+            p_low, p_via = snap(top_drop - via_pad), top_drop
+        else:
+            via1(c, x[k], p_via, "y", "y")
+        c.box("Metal1", x[k] - via_side, p_low, x[k] + via_side, pm[3])
         via1(c, x[k], n_via, "y", "y")
-        via1(c, x[k], p_via, "y", "y")
         c.box("Metal2", x[k] - m2_side, n_via - via_pad, x[k] + m2_side, p_via + via_pad)
-        crossing[k] = p_via
     p, n, j = node(14)
     q_p = node_metal(c, p, j)
     q_n = node_metal(c, n, j)
@@ -139,22 +144,15 @@ def draw(net: Subckt) -> Canvas:
     def line(level: float, x1: float, x2: float) -> None:
         c.box("Metal1", x1, level - cnt / 2, x2, level + cnt / 2)
 
-    def drop(k: int, level: float) -> None:
-        via1(c, x[k], level, "x", "y")
-
-    drop(2, t1)
+    for k, levels in drops.items():
+        for level in levels:
+            via1(c, x[k], level, "x", "y")
     line(t1, x[2], gate_x(8))
-    drop(0, t2)
     line(t2, x[0], gate_x(9))
-    drop(2, t3)
     line(t3, gate_x(0), gate_x(9))
-    drop(5, level_a)
     line(level_a, x[5], gate_x(7))
-    drop(9, level_a)
     line(level_a, x[9], gate_x(11))
-    drop(8, level_b)
     line(level_b, gate_x(6), x[8])
-    drop(12, level_b)
     line(level_b, gate_x(10), x[13])
 
     # pins: each input's landing holds a Via1 pad on a Metal2 track and a Metal1 track line

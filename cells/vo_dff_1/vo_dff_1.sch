@@ -7,7 +7,7 @@ S {}
 E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP0
 l=0.13u
-w=0.84u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=clkn}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN0
 l=0.13u
-w=0.55u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -100 0 0 {name=MP1
 l=0.13u
-w=0.84u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -43,7 +43,7 @@ C {lab_pin.sym} 180 -70 0 1 {name=l11 lab=clkp}
 C {lab_pin.sym} 180 -100 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 100 0 0 {name=MN1
 l=0.13u
-w=0.55u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -151,7 +151,7 @@ C {lab_pin.sym} 820 130 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 100 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=MP6
 l=0.13u
-w=0.84u
+w=0.88u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -163,7 +163,7 @@ C {lab_pin.sym} 980 -70 0 1 {name=l51 lab=mb}
 C {lab_pin.sym} 980 -100 0 1 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MN6
 l=0.13u
-w=0.74u
+w=0.94u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -175,7 +175,7 @@ C {lab_pin.sym} 980 130 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 980 100 0 1 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -100 0 0 {name=MP7
 l=0.13u
-w=0.84u
+w=0.88u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1140 -70 0 1 {name=l59 lab=s}
 C {lab_pin.sym} 1140 -100 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 100 0 0 {name=MN7
 l=0.13u
-w=0.74u
+w=0.94u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1460 130 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1460 100 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=MP10
 l=0.13u
-w=0.84u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -259,7 +259,7 @@ C {lab_pin.sym} 1620 -70 0 1 {name=l83 lab=sb}
 C {lab_pin.sym} 1620 -100 0 1 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MN10
 l=0.13u
-w=0.74u
+w=0.94u
 ng=1
 m=1
 model=sg13_lv_nmos
