@@ -1,7 +1,4 @@
 dff_pushout: vo_dff_1 CLK->Q of a rising Q against the setup of D to CLK's rise, from early data down past failed capture; figures clkq_early_ps, setup_capture_ps, setup_pushout_ps, pushout_at_capture_pct
-* each run: the first CLK edge stores 0, D rises with the given setup before the second edge, and the
-* post script reads CLK, D and Q of every run from pushout.txt (runs appended, time restarting at 0)
-
 .param vdd=1.2
 .param setup=500p
 
@@ -14,6 +11,8 @@ Cload q 0 10f
 * maximum step 1 ps, 2000 steps a run
 .tran 1p 2n 0 1p
 
+* each run stores 0 at the first edge and offers D = 1 at the second; the runs are appended to
+* pushout.txt, time restarting at 0, for the post script
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,226 @@
+Design review table
+===================
+
+Three design reviews of "Volga architecture" found 23 cases in which the plan, as then written,
+would have failed. They are listed with their failing cases as R1 to R23 in "Design review of the
+Volga plan", and the plan now carries a fix for each. A fix is covered by a test or a sign-off entry
+of the repository, or by a part that is not built yet. Such a part is named with its step of the
+order of work ("Volga architecture", section 13), and it stands on the pending list of the sign-off
+configuration (signoff/pending) under the row given until it is built.
+
+Severity is high where the case lets a faulty cell or block pass sign-off or lose data, medium where
+a check, run or budget fails in a way that is seen, and low where work is repeated or done out of
+order with no wrong result.
+
+R15 to R19 are the five cases of the second review (issue "Cases from a second review of the
+plan"). Each was checked against the plan and held. Their parts are not built yet. R16 was measured
+on vo_dff_1 with the bench dff_pushout and R17 with the bench iso_sleep ("Cases of the second
+review", sections "R16" and "R17").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - SLEEP and PARK swapped change only the park legs, where VGND floats. Short legs, or a
+       vo_fsw_8 on the same VGND, hide the swap.
+     - high
+     - The retention bench holds one vo_dfftm_1 alone, with park and sleep legs of 1 ms. The locked
+       row retention_tm_park limits VGND in park to 4% of vdd. The swap fault is run once before
+       its ``[[fault]]`` entry is written.
+     - Row retention_tm_park in signoff/volga.limits.toml, held equal to the lock by signoff's lock
+       check. The bench retention_tm and the swap fault come with vo_dfftm_1 (step 2). Pending
+       ``volga:spec:retention_tm_park`` and ``plan:fault:dfftm_sleep_park_swap``.
+   * - R2
+     - NW.b1 leaves no room for a Parker's NWell on VGND below the VDD NWell of the row.
+     - medium
+     - The Parker with its body on VGND is placed in vo_fsw_N, in an NWell island 1.80 um from both
+       side edges. The Parker of vo_dfftm_1 has its body on the VDD NWell, and its record states
+       this departure with the measured VGND in sleep.
+     - tests/test_fsw_layout.py (``test_island_keeps_the_template_margins``,
+       ``test_no_vdd_band_only_a_top_strip_clear_of_the_island``). DRC, LVS and abutment of
+       vo_fsw_8 passed in the CI run below. The record of vo_dfftm_1 comes with the cell (step 2).
+   * - R3
+     - A VGND strip at y = 0.42 came 0.10 um from the PDN's Metal2 via pads (M2.b 0.21), and the
+       platform's track grids were the reverse of the template.
+     - medium
+     - The strip is centred on y = 0.84 and is 0.30 um wide. Metal1 tracks are 0.42 um apart in y
+       and Metal2 tracks 0.48 um in x. The platform copy takes the project's make_tracks.tcl and
+       pdn.tcl.
+     - tests/test_template.py (``test_vgnd_strip``, ``test_height_is_twelve_metal1_tracks``,
+       ``test_site_is_the_metal2_pitch``) and tests/test_fsw_layout.py
+       (``test_width_is_whole_sites_and_vgnd_pin_spans_it``). make_tracks.tcl and pdn.tcl come
+       with ``volga block`` (step 5) and are judged by signoff's routed check. Pending
+       ``volga:routed:run``.
+   * - R4
+     - The package model rings, so L di/dt misjudges the bounce peak and cannot catch a factor of
+       2.
+     - medium
+     - The second simulation replays the simulated VSS current as a PWL source into the package
+       model alone. The two peaks must agree within 10%.
+     - ``volga bounce`` (step 8).
+   * - R5
+     - The smallest passing footer lands just under 5%, and the extraction of signoff can put it
+       over. The Parker was chosen by a tie-break.
+     - medium
+     - Candidates are scored with ``signoff extract --to`` and ``signoff sim`` and picked under a
+       4.0% guard band set from a repeatability run. The Parker is chosen by its sleep criteria in
+       a stated order.
+     - ``volga size`` (step 7) and the row sizing_sr8, on the register of vo_dff_1 as baseline.
+       Pending ``volga:spec:sizing_sr8``.
+   * - R6
+     - ``volga check`` at step 1 needed a LEF that only ``volga views`` wrote.
+     - medium
+     - ``volga build`` writes the cell's LEF (geometry only).
+     - tests/test_commands.py (``test_netlist_and_build_good_path``). The lef check passed 15 of 15
+       items in the CI run below.
+   * - R7
+     - ``[[rebuilt]]`` cannot pass when ``volga views`` writes lib/, lef/ and verilog/ in place.
+     - medium
+     - Views are written to build/views/, where sign-off reads them, and ``[[rebuilt]]`` compares
+       the committed copies with them. ``make views-commit`` copies them outside CI.
+     - ``volga views`` and ``[[rebuilt]]`` (step 3). Pending ``volga:liberty:run`` and
+       ``volga:arcs:run``.
+   * - R8
+     - A footer resized to 6 fingers and built as vo_fsw_8 either keeps 6 fingers under that name or
+       fails LVS.
+     - high
+     - N is the name's and the schematic's. ``--fingers N`` builds vo_fsw_N from a copy of the
+       schematic with N written in and refuses an N that disagrees with the name.
+     - tests/test_commands.py (``test_fingers_disagreeing_with_name``,
+       ``test_fingers_only_for_switches``) and tests/test_fsw_layout.py
+       (``test_gate_count_is_the_netlist_finger_count``,
+       ``test_other_finger_counts_draw_that_many_fingers``). A pick other than 8 becomes a library
+       cell with ``volga size`` (step 7).
+   * - R9
+     - About 6,000 constraint runs took 20 to 80 minutes on 2 cores.
+     - medium
+     - Constraints on 3 x 3 grids, with searches seeded from the neighbouring point and stopped at
+       1 ps, one ngspice process a grid point and a stated maximum step in every deck.
+     - The characteriser (step 3), with the stage-time table measured on vo_dff_1, which is drawn
+       and signed off for drc, lvs, pex, lef and abutment in the CI run below. Pending
+       ``plan:views:stage_times`` and ``volga:liberty:run``.
+   * - R10
+     - The sizing search had 324 candidates, 1.4 to 4 hours on 2 cores.
+     - medium
+     - Two stages and a confirmation, about 30 to 40 runs. The full search is a separate issue.
+     - ``volga size`` (step 7).
+   * - R11
+     - A layout change forced the re-characterisation of all cells.
+     - low
+     - Liberty fragments per cell, a cache keyed by the hash of the extracted netlist, and
+       ``signoff run --only`` while working.
+     - ``volga views`` (step 3).
+   * - R12
+     - The bounce study as rows at both corners cost up to 98 CPU-minutes a run, at the wrong
+       temperature.
+     - medium
+     - Stretch rows at the typical corner only, at 90 C, with a stated window, maximum step and
+       ``minutes`` bound.
+     - ``volga bounce`` (step 8).
+   * - R13
+     - The block and the bounce study named cells that were drawn only later.
+     - low
+     - The block uses the cells drawn so far, and vo_buf_8 comes with the bounce study.
+     - signoff/volga.toml and the Makefile list only cells that are drawn, and each cell not drawn
+       stands on pending (``plan:cell:*``). The block comes with ``volga block`` (step 5) and
+       vo_buf_8 with ``volga bounce`` (step 8).
+   * - R14
+     - With an empty HOME, parallel xschem runs exit 1 with no netlist.
+     - medium
+     - ``volga netlist`` makes HOME/.xschem first and passes ``--tcl 'set undo_type memory'``.
+     - tests/test_commands.py (``test_parallel_netlists_in_an_empty_home``, and the ``project``
+       fixture, which gives every command test an empty HOME). The CI run below netlisted all five
+       cells with an empty HOME.
+   * - R15
+     - Domino gates fed by registers on the same clock evaluate the old data and hold the wrong Y
+       for the phase.
+     - high
+     - The domino gates take a separate evaluate clock (ECLK) in the block, the complement of CLK
+       delayed by td and held low from park to park. Their Liberty states setup of A to D to the
+       rise of CLK and hold to its fall.
+     - Held, not simulated. vo_dand4_1 and its Liberty (step 4), ECLK in ``volga block`` (step 5),
+       and the td window in the sign-off of the block (step 6). Pending
+       ``plan:review:R15_domino_eval_clock``.
+   * - R16
+     - Setup and hold found by the captured value alone pair with a clock-to-Q far past the delay
+       table.
+     - high
+     - A bisection point passes only if the value is captured and clock-to-Q is within 10% of its
+       value with early, stable data.
+     - Held and measured on the extracted vo_dff_1 with the bench dff_pushout and its stretch rows
+       dff_pushout_at_capture and dff_setup_margin in signoff/volga.toml (44% and 68% push-out at
+       the smallest capturing setup). The rule comes with the characteriser (step 3). Pending
+       ``plan:review:R16_constraint_pushout``.
+   * - R17
+     - A gated output at 0 sits at VGND in sleep and turns on the always-on receivers, each of which
+       then draws about 2 uA.
+     - high
+     - vo_iso_1 (X = A & SLEEP on VSS, the SLEEP NMOS in series below that of A) on every gated
+       output that reaches always-on logic. The sleep-leakage figure counts the receivers.
+     - Held and measured with the bench iso_sleep and its stretch row iso_sleep_rx in
+       signoff/volga.toml. vo_iso_1 (step 4), placed by ``volga block`` (step 5), with the
+       receivers counted by ``volga bounce`` (step 8). Pending ``plan:cell:vo_iso_1``.
+   * - R18
+     - The retention bench left D at the stored value, so the transparent master could restore a
+       lost value.
+     - high
+     - After the writing edge, with CLK low, D is set to the complement of the stored value and held
+       there until Q is read.
+     - Held, not simulated. The bench retention_tm with the rows retention_tm_0 and
+       retention_tm_1 (step 2). Pending ``plan:review:R18_retention_d_complement``.
+   * - R19
+     - Ranking the Parkers that retain by leakage picks the one that leaves the least voltage across
+       the latch.
+     - high
+     - The locked rows retention_tm_sleep (VGND at the end of the sleep leg at most 60% of vdd) and
+       retention_tm_droop (both values kept with vdd at 80% in the sleep leg, 30 mismatch samples).
+       The Parker search keeps only candidates that pass them.
+     - Held, no bench yet. Both rows are in signoff/volga.limits.toml and stand on pending until
+       the retention benches exist (step 2). The Parker search comes with ``volga size`` (step 7).
+       Pending ``plan:review:R19_parker_margin``.
+   * - R20
+     - The project's copy of the specification lacked the two margin rows, so a vo_dfftm_1 with
+       VGND at 70% of vdd in sleep would sign off in CI.
+     - high
+     - Step 2 starts by copying the lock, and the new rows stand on pending until their benches
+       exist.
+     - retention_tm_sleep and retention_tm_droop in signoff/volga.limits.toml, held equal to the
+       lock by signoff's lock check where the lock is present. Their benches come in step 2.
+   * - R21
+     - OpenROAD's flow stops without a buffer or a tie cell ("no buffers found").
+     - medium
+     - The first block is a structural netlist placed and routed without synthesis, buffering, tie
+       repair or clock tree, with CLK and ECLK routed as signal nets.
+     - ``volga block`` (step 5). The clock tree and repair come with vo_buf_8 (step 8) and stand on
+       pending until then.
+   * - R22
+     - Nothing ran or gated a check of the ECLK window, so a td below the capturing hold time left
+       CI green.
+     - high
+     - The block has a separate configuration (signoff/sr8.toml, kind block) that judges timing
+       at both corners with propagated clocks, as well as function, the grid with VGND, DRC and
+       LVS.
+     - The sign-off of the block (step 6).
+   * - R23
+     - Constraints of vo_dff_1, vo_dfftm_1 and vo_dand4_1 came to about 32 CPU-minutes, over the
+       15-minute share, and the shares left no margin in the hour.
+     - medium
+     - 10 minutes of the hour are held back. The rise and fall searches of a grid point share one
+       deck, and the delay-table point is reused as the early-data reference.
+     - The characteriser (step 3), its stage measured on vo_dff_1 before vo_dand4_1 is drawn
+       (step 4).
+
+The CI run named in the table is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of main at
+commit d379dac, 2026-12-22, with the lock beside the clone. It ran ``make`` (netlist and build of
+vo_inv_2, vo_tap, vo_fill_1, vo_fsw_8 and vo_dff_1, extraction of the two kit cells, then
+``signoff run signoff/volga.toml -j 8``) and ``make test``. Sign-off ended SIGNOFF OPEN. The lock,
+drc, abutment, lvs, pex, lef, original and faults checks passed, and the fault parker_gate_to_drain
+was caught by lvs:vo_fsw_8. The rebuilt and goals checks had nothing to judge. In spec, fsw_active
+and fsw_sleep passed at both corners, and all other failures stand on pending. The tests passed
+(136).

@@ -36,12 +36,27 @@ The `volga` command: `volga netlist CELL`, `volga build CELL [--fingers N]`, `vo
 (signoff's extraction, DRC, LVS, LEF and originality checks for one cell), and `volga pitch` (the
 tap pitch that LU.a and LU.b allow, from the built cells).
 
+## Cells drawn
+
+| cell | function | sites | area (um2) |
+|---|---|---|---|
+| vo_inv_2 | Y = !A, on VSS | 3 | 7.26 |
+| vo_tap | NWell and substrate ties | 2 | 4.84 |
+| vo_fill_1 | row fill | 1 | 2.42 |
+| vo_fsw_8 | 8-finger footer with Parker, VGND to VSS | 27 | 65.32 |
+| vo_dff_1 | rising-edge D flip-flop, on VSS | 17 | 41.13 |
+
+The rest of the first release, and every other open item, stands on signoff/pending.
+
 ## Repository
 
     cells/CELL/       schematic (CELL.sch, source of truth), symbol, layout.py, record.md
     src/volga/        the tool: cli.py (argument parsing), one module per command, layout/ (kit
                       rules, the row template, devices, LEF), tappitch.py
     signoff/          volga.toml, the locked volga.limits.toml, pending
+    benches/          SPICE benches and their Python drivers, run by signoff
     tests/            pytest; tests/cases holds the project's own inputs
+    doc/              short reports (switch bench, second review, kit comparison) and
+                      design_review.rst, the review table
     build/            everything made (netlists, GDS, LEF, sign-off reports); never committed
     .ci/run           CI: installs, then make and make test
