@@ -30,11 +30,11 @@ def read_runs(text: str) -> list[list[tuple[float, float, float, float]]]:
     return runs
 
 
-def rising(rows, column: int, level: float, nth: int = 1) -> float | None:
-    """Time of the nth rising crossing of level in one column, linearly interpolated."""
+def rising(rows, column: int, level: float, nth: int = 1, after: float = 0.0) -> float | None:
+    """Time of the nth rising crossing of level in one column after a time, linearly interpolated."""
     seen = 0
     for a, b in zip(rows, rows[1:]):
-        if a[column] < level <= b[column]:
+        if a[0] >= after and a[column] < level <= b[column]:
             seen += 1
             if seen == nth:
                 return a[0] + (level - a[column]) * (b[0] - a[0]) / (b[column] - a[column])
@@ -51,11 +51,7 @@ def one_run(rows, vdd: float) -> tuple[float, float | None]:
     before = [r[3] for r in rows if r[0] <= edge]
     if not before or before[-1] > QUIET * vdd:
         raise BenchError("Q does not hold the stored 0 at the second CLK edge")
-    q = None
-    for a, b in zip(rows, rows[1:]):
-        if a[0] >= edge and a[3] < half <= b[3]:
-            q = a[0] + (half - a[3]) * (b[0] - a[0]) / (b[3] - a[3])
-            break
+    q = rising(rows, 3, half, after=edge)
     return edge - d, None if q is None else q - edge
 
 
