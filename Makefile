@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-CELLS = vo_inv_2 vo_tap vo_fill_1 vo_fsw_8 vo_dff_1
+CELLS = vo_inv_2 vo_tap vo_fill_1 vo_fsw_8 vo_dff_1 vo_dfftm_1
 PYTHON ?= python3.11
 JOBS ?= $(shell nproc)
 VENV = .venv

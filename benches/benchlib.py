@@ -2,8 +2,12 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import sys
 from typing import Callable
+
+
+LEVEL_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -53,3 +57,22 @@ def report(script: str, compute: Callable[[], dict[str, float]]) -> int:
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def read_levels(text: str, names: tuple[str, ...]) -> dict[str, float]:
+    """A deck's `name = value` lines, by name: each of names once, as a finite number."""
+    found: dict[str, str] = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        m = LEVEL_LINE.match(line)
+        if not m:
+            raise BenchError(f"unreadable line {line.strip()!r}")
+        name = m.group(1).lower()
+        if name in found:
+            raise BenchError(f"{name} is written twice")
+        found[name] = m.group(2)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return {name: number(found[name], name) for name in names}

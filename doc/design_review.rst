@@ -13,9 +13,10 @@ a check, run or budget fails in a way that is seen, and low where work is repeat
 order with no wrong result.
 
 R15 to R19 are the five cases of the second review (issue "Cases from a second review of the
-plan"). Each was checked against the plan and held. Their parts are not built yet. R16 was measured
-on vo_dff_1 with the bench dff_pushout and R17 with the bench iso_sleep ("Cases of the second
-review", sections "R16" and "R17").
+plan"). Each was checked against the plan and held. The fix of R18 is built with the retention
+bench. R16 was measured on vo_dff_1 with the bench dff_pushout and R17 with the bench iso_sleep
+("Cases of the second review", sections "R16" and "R17"). The parts of R15, R16, R17 and R19 are
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +34,11 @@ review", sections "R16" and "R17").
      - The retention bench holds one vo_dfftm_1 alone, with park and sleep legs of 1 ms. The locked
        row retention_tm_park limits VGND in park to 4% of vdd. The swap fault is run once before
        its ``[[fault]]`` entry is written.
-     - Row retention_tm_park in signoff/volga.limits.toml, held equal to the lock by signoff's lock
-       check. The bench retention_tm and the swap fault come with vo_dfftm_1 (step 2). Pending
-       ``volga:spec:retention_tm_park`` and ``plan:fault:dfftm_sleep_park_swap``.
+     - Row retention_tm_park on the bench retention_tm (benches/retention_tm.sp), one vo_dfftm_1
+       alone with 1 ms legs. The fault tests/faults/dfftm_sleep_park_swap.patch swaps the two pins
+       in the layout; its ``[[fault]]`` entry (fails spec:retention_tm_park) was written after a
+       scratch run put VGND in park at 86.3% (typ) and 85.3% (slow) of vdd, and it was caught in
+       the CI run below, where the row itself passed at 2.5e-5% and 1.5e-4%.
    * - R2
      - NW.b1 leaves no room for a Parker's NWell on VGND below the VDD NWell of the row.
      - medium
@@ -44,7 +47,8 @@ review", sections "R16" and "R17").
        this departure with the measured VGND in sleep.
      - tests/test_fsw_layout.py (``test_island_keeps_the_template_margins``,
        ``test_no_vdd_band_only_a_top_strip_clear_of_the_island``). DRC, LVS and abutment of
-       vo_fsw_8 passed in the CI run below. The record of vo_dfftm_1 comes with the cell (step 2).
+       vo_fsw_8 passed in the CI run below. The record of vo_dfftm_1 states the departure, with VGND in
+       sleep at 22.0% (typ) and 26.1% (slow) of vdd in the CI run below.
    * - R3
      - A VGND strip at y = 0.42 came 0.10 um from the PDN's Metal2 via pads (M2.b 0.21), and the
        platform's track grids were the reverse of the template.
@@ -172,8 +176,9 @@ review", sections "R16" and "R17").
      - high
      - After the writing edge, with CLK low, D is set to the complement of the stored value and held
        there until Q is read.
-     - Held, not simulated. The bench retention_tm with the rows retention_tm_0 and
-       retention_tm_1 (step 2). Pending ``plan:review:R18_retention_d_complement``.
+     - The bench retention_tm sets D to the complement after the writing edge, and its post script
+       refuses a value that Q did not hold before park (tests/test_retention_bench.py). Rows
+       retention_tm_0 and retention_tm_1 passed at both corners in the CI run below.
    * - R19
      - Ranking the Parkers that retain by leakage picks the one that leaves the least voltage across
        the latch.
@@ -181,9 +186,10 @@ review", sections "R16" and "R17").
      - The locked rows retention_tm_sleep (VGND at the end of the sleep leg at most 60% of vdd) and
        retention_tm_droop (both values kept with vdd at 80% in the sleep leg, 30 mismatch samples).
        The Parker search keeps only candidates that pass them.
-     - Held, no bench yet. Both rows are in signoff/volga.limits.toml and stand on pending until
-       the retention benches exist (step 2). The Parker search comes with ``volga size`` (step 7).
-       Pending ``plan:review:R19_parker_margin``.
+     - Rows retention_tm_sleep (22.0% typ, 26.1% slow) and retention_tm_droop (30 of 30 samples)
+       passed in the CI run below, with the hold SNM printed beside them (stretch row
+       hold_snm_sleep). The Parker search comes with ``volga size`` (step 7). Pending
+       ``plan:review:R19_parker_margin``.
    * - R20
      - The project's copy of the specification lacked the two margin rows, so a vo_dfftm_1 with
        VGND at 70% of vdd in sleep would sign off in CI.
@@ -191,7 +197,8 @@ review", sections "R16" and "R17").
      - Step 2 starts by copying the lock, and the new rows stand on pending until their benches
        exist.
      - retention_tm_sleep and retention_tm_droop in signoff/volga.limits.toml, held equal to the
-       lock by signoff's lock check where the lock is present. Their benches come in step 2.
+       lock by signoff's lock check where the lock is present. Their benches retention_tm and
+       retention_tm_droop judged both rows in the CI run below.
    * - R21
      - OpenROAD's flow stops without a buffer or a tie cell ("no buffers found").
      - medium

@@ -11,7 +11,11 @@ characterised with our own ngspice runs, and judged by `signoff`.
 - `signoff`, the project's sign-off command. `signoff run signoff/volga.toml` ends in one verdict
   line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed,
   with its reason, in `signoff/pending`; it is still not signed off. `SIGNOFF FAIL` and
-  `SIGNOFF ERROR` fail the build.
+  `SIGNOFF ERROR` fail the build. signoff/volga.limits.toml is an equal copy of the locked
+  specification; where the lock sits beside the checkout (`../shared/lock`), a failing lock check
+  means that the specification changed. It is then copied again with
+  `rsync -rl --exclude pending ../shared/lock/ .`, and each new row that has no bench yet is listed
+  on signoff/pending.
 - xschem (netlists from the schematics, batch mode with the kit's xschemrc).
 - KLayout, and its Python module `klayout` (`klayout.db` draws and reads the cells; pip installs it).
 - Magic and Netgen (signoff's extraction and LVS), ngspice (simulation).
@@ -45,6 +49,7 @@ tap pitch that LU.a and LU.b allow, from the built cells).
 | vo_fill_1 | row fill | 1 | 2.42 |
 | vo_fsw_8 | 8-finger footer with Parker, VGND to VSS | 27 | 65.32 |
 | vo_dff_1 | rising-edge D flip-flop, on VSS | 17 | 41.13 |
+| vo_dfftm_1 | tri-mode retention D flip-flop: vo_dff_1's core on VGND, its own footer and Parker | 20 | 48.38 |
 
 The rest of the first release, and every other open item, stands on signoff/pending.
 

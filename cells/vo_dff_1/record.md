@@ -88,9 +88,10 @@ Each landing lies between the Metal2 bars, with room for a Via1 and its Metal2 p
 vo_dfftm_1 takes these devices in these places. Its five NMOS source columns (VSS nodes of the three
 strips) stop short of the VSS rail and drop a Via1 onto the VGND strip at y = 0.84. The tests in
 tests/test_vgnd_footprint.py hold that each of these columns has room for that via and that this cell
-keeps Metal2 and Via1 off the strip's footprint. Nothing of the layout lies right of the output
-inverter's Q node, so the footer and the Parker of vo_dfftm_1 are appended there, and the N-side
-Via1 pads already keep M2.b from the strip.
+keeps Metal2 and Via1 off the strip's footprint. Right of the output inverter's Q node lies only the Q
+landing (its Metal1 reaches x = 8.065), so the footer and the Parker of vo_dfftm_1 are appended
+there, and the N-side Via1 pads already keep M2.b from the strip. The core of both cells is drawn by
+one function (src/volga/layout/dff.py), so that the places of the devices cannot drift apart.
 
 ## Against the kit's flip-flop
 
