@@ -224,10 +224,11 @@ not built yet.
        (step 4).
 
 The CI run named in the table is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of main at
-commit d379dac, 2026-12-22, with the lock beside the clone. It ran ``make`` (netlist and build of
-vo_inv_2, vo_tap, vo_fill_1, vo_fsw_8 and vo_dff_1, extraction of the two kit cells, then
-``signoff run signoff/volga.toml -j 8``) and ``make test``. Sign-off ended SIGNOFF OPEN. The lock,
-drc, abutment, lvs, pex, lef, original and faults checks passed, and the fault parker_gate_to_drain
-was caught by lvs:vo_fsw_8. The rebuilt and goals checks had nothing to judge. In spec, fsw_active
-and fsw_sleep passed at both corners, and all other failures stand on pending. The tests passed
-(136).
+commit e587805, 2026-12-22, with the lock beside the clone. It ran ``make`` (netlist and build of
+vo_inv_2, vo_tap, vo_fill_1, vo_fsw_8, vo_dff_1 and vo_dfftm_1, extraction of the two kit cells,
+then ``signoff run signoff/volga.toml -j 8``) and ``make test``, in 77 s. Sign-off ended SIGNOFF
+OPEN. The lock, drc, abutment, lvs, pex, lef, original and faults checks passed. The fault
+parker_gate_to_drain was caught by lvs:vo_fsw_8 and dfftm_sleep_park_swap by
+spec:retention_tm_park. The rebuilt and goals checks had nothing to judge. In spec, fsw_active,
+fsw_sleep and the five retention rows passed at both corners (retention_tm_droop in 30 of 30
+samples at the typical corner), and sizing_sr8 stands on pending. The tests passed (190).

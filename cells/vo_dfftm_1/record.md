@@ -141,13 +141,14 @@ contact on channel level T1 and SLEEP on T3, the lowest level that keeps Cnt.e f
 
 SLEEP and PARK share Metal2 track 19, the one free track right of the switch column, so a router
 reaches one of them from above and the other from below, or from Metal3. Their Metal1 ends 0.095 um
-from the right edge; the abutment check passed with it.
+from the right edge; the abutment check passed with it in the same CI run.
 
 ## Retention
 
 The benches retention_tm and retention_tm_droop ("Volga architecture", section 11) on the cell as
-signoff's Magic extracts it, from `make` in the working tree of this change (the figures are those
-of `signoff run signoff/volga.toml`):
+signoff's Magic extracts it, from `HOME=$(mktemp -d) bash .ci/run` on a clean clone of main at
+commit e587805, 2026-12-22 (`signoff run signoff/volga.toml -j 8`, which took 40.6 s, the spec
+check 37 s of it):
 
 | figure | typ_1p20V_25C | slow_1p08V_125C | limit (locked rows) |
 |---|---|---|---|
