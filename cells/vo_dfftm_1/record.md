@@ -141,7 +141,8 @@ contact on channel level T1 and SLEEP on T3, the lowest level that keeps Cnt.e f
 
 SLEEP and PARK share Metal2 track 19, the one free track right of the switch column, so a router
 reaches one of them from above and the other from below, or from Metal3. Their Metal1 ends 0.095 um
-from the right edge; the abutment check passed with it in the same CI run.
+from the right edge; the abutment check passed with it in the CI run named
+under Retention.
 
 ## Retention
 
