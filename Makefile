@@ -21,7 +21,7 @@ endif
 
 VOLGA_BIN := $(patsubst %/,%,$(dir $(shell command -v $(VOLGA) 2>/dev/null || echo $(VOLGA))))
 
-.PHONY: all setup netlist build kitref signoff test clean distclean
+.PHONY: all setup netlist build kitref views views-commit signoff test clean distclean
 
 all: signoff
 
@@ -46,8 +46,16 @@ build: netlist
 kitref: build
 	@TIMEFORMAT="stage kitref: %R s"; time signoff extract $(SIGNOFF_CONFIG) sg13g2_inv_2 sg13g2_dfrbpq_1
 
+# each cell as signoff's Magic extracts it, characterised at both corners into build/views/
+views: build
+	@TIMEFORMAT="stage views: %R s"; time $(VOLGA) views -j $(JOBS)
+
+# the views just built in build/views/ become the committed lib/, lef/ and verilog/: by hand, never in CI
+views-commit: views
+	$(PY) -m volga.views.commit
+
 # volga's folder goes first on PATH, since the [[fault]] builds in signoff's copy run `volga build`
-signoff: build kitref
+signoff: build kitref views
 	@mkdir -p build
 	@TIMEFORMAT="stage signoff: %R s"; time ( set -o pipefail; export PATH="$(VOLGA_BIN):$$PATH"; \
 	  signoff run $(SIGNOFF_CONFIG) -j $(JOBS) 2>&1 | tee $(SIGNOFF_LOG); rc=$$?; \

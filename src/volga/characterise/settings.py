@@ -1,0 +1,42 @@
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass
+from importlib.metadata import version
+
+# bump when a change to the characteriser moves its figures: the cache keys on it
+REVISION = 1
+VERSION = f"volga {version('volga')}, characteriser {REVISION}"
+
+
+@dataclass(frozen=True)
+class Settings:
+    """Grids in ns and pF. The slews and the drive-1 loads are points of the kit's own tables (its
+    inverter and flip-flop comparison points, 0.0186 ns into 0.3 pF at drive 1 and 0.36 pF at drive 2,
+    among them); loads past the first scale with the cell's drive, as the kit's do."""
+    slews: tuple[float, ...] = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+    loads: tuple[float, ...] = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+    constraint_slews: tuple[float, ...] = (0.0186, 0.3294, 1.263)
+    delay_threshold: float = 0.5
+    slew_lower: float = 0.2
+    slew_upper: float = 0.8
+    slew_derate: float = 1.0
+    waveform: str = "ramp"
+    resolution_ps: float = 1.0
+    pushout: float = 0.10
+    search_steps: int = 40
+    max_step_ps: float = 20.0
+    options: str = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    version: str = VERSION
+
+    def cell_loads(self, drive: int) -> tuple[float, ...]:
+        return (self.loads[0],) + tuple(round(load * drive, 6) for load in self.loads[1:])
+
+    def ramp(self, slew_ns: float) -> float:
+        """0-100% time in seconds of the straight ramp whose 20-80% time, derated, is the table's slew."""
+        return slew_ns * 1e-9 * self.slew_derate / (self.slew_upper - self.slew_lower)
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+SETTINGS = Settings()

@@ -1,0 +1,2 @@
+.subckt vo_inv_2 A Y VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt vo_tap VDD VSS
+.ends

@@ -37,8 +37,29 @@ On a fresh machine, from the repository's root:
 installs what it uses, then runs these two commands.
 
 The `volga` command: `volga netlist CELL`, `volga build CELL [--fingers N]`, `volga check CELL`
-(signoff's extraction, DRC, LVS, LEF and originality checks for one cell), and `volga pitch` (the
-tap pitch that LU.a and LU.b allow, from the built cells).
+(signoff's extraction, DRC, LVS, LEF and originality checks for one cell), `volga pitch` (the
+tap pitch that LU.a and LU.b allow, from the built cells), `volga views [CELL ...]` and
+`volga characterise`.
+
+## Views
+
+`volga views` (run by `make`) characterises every cell of signoff/volga.toml with ngspice on the
+netlists that `signoff extract` writes, at both corners, and writes build/views/lib/volga_CORNER.lib,
+build/views/verilog/volga.v and the library LEF build/views/lef/volga.lef. A cache under
+build/views/cache/, keyed by each extracted netlist and the settings, re-characterises only the cells
+that changed. `make views-commit` copies the views into lib/, lef/ and verilog/, and signoff's
+rebuilt check compares those with build/views/.
+
+The same characteriser takes any cell from its netlist and a stated function, for example a kit
+cell:
+
+    volga characterise --netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+        --cell sg13g2_nand2_1 --ports "Y A B VDD VSS" --function "Y=!(A&B)" \
+        --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+        --corner typ_1p20V_25C -o build/views/kit/sg13g2_nand2_1.typ_1p20V_25C.lib
+
+A flip-flop takes `--clock CLK --next-state D --output Q`, and a gated cell `--legal "SLEEP & PARK"`
+and `--bias VGND=open`.
 
 ## Cells drawn
 
@@ -63,5 +84,6 @@ The rest of the first release, and every other open item, stands on signoff/pend
     tests/            pytest; tests/cases holds the project's own inputs
     doc/              short reports (switch bench, second review, kit comparison) and
                       design_review.rst, the review table
+    lib/ lef/ verilog/  the committed views, written by `make views-commit`
     build/            everything made (netlists, GDS, LEF, sign-off reports); never committed
     .ci/run           CI: installs, then make and make test
