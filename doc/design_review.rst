@@ -81,15 +81,16 @@ not built yet.
      - ``volga check`` at step 1 needed a LEF that only ``volga views`` wrote.
      - medium
      - ``volga build`` writes the cell's LEF (geometry only).
-     - tests/test_commands.py (``test_netlist_and_build_good_path``). The lef check passed 15 of 15
+     - tests/test_commands.py (``test_netlist_and_build_good_path``). The lef check passed 18 of 18
        items in the CI run below.
    * - R7
      - ``[[rebuilt]]`` cannot pass when ``volga views`` writes lib/, lef/ and verilog/ in place.
      - medium
      - Views are written to build/views/, where sign-off reads them, and ``[[rebuilt]]`` compares
        the committed copies with them. ``make views-commit`` copies them outside CI.
-     - ``volga views`` and ``[[rebuilt]]`` (step 3). Pending ``volga:liberty:run`` and
-       ``volga:arcs:run``.
+     - The three ``[[rebuilt]]`` entries of signoff/volga.toml (lib/*.lib, lef/volga.lef,
+       verilog/volga.v against build/views/) passed 4 of 4 items in the CI run below.
+       ``python -m volga.views.commit`` refuses to run where CI is set (tests/test_views.py).
    * - R8
      - A footer resized to 6 fingers and built as vo_fsw_8 either keeps 6 fingers under that name or
        fails LVS.
@@ -106,9 +107,9 @@ not built yet.
      - medium
      - Constraints on 3 x 3 grids, with searches seeded from the neighbouring point and stopped at
        1 ps, one ngspice process a grid point and a stated maximum step in every deck.
-     - The characteriser (step 3), with the stage-time table measured on vo_dff_1, which is drawn
-       and signed off for drc, lvs, pex, lef and abutment in the CI run below. Pending
-       ``plan:views:stage_times`` and ``volga:liberty:run``.
+     - ``volga views``: 90 ngspice runs and 234 CPU-seconds for vo_dff_1 at both corners, and the
+       whole views stage in 280 s on 2 cores (doc/stage_times.md). Liberty and arcs passed for every
+       cell in the CI run below.
    * - R10
      - The sizing search had 324 candidates, 1.4 to 4 hours on 2 cores.
      - medium
@@ -119,7 +120,9 @@ not built yet.
      - low
      - Liberty fragments per cell, a cache keyed by the hash of the extracted netlist, and
        ``signoff run --only`` while working.
-     - ``volga views`` (step 3).
+     - ``volga views`` keeps one record per cell and corner under build/views/cache/, keyed by the
+       extracted netlist and the settings (tests/test_characterise.py). A rerun from the cache took
+       under 1 s.
    * - R12
      - The bounce study as rows at both corners cost up to 98 CPU-minutes a run, at the wrong
        temperature.
@@ -159,8 +162,10 @@ not built yet.
        value with early, stable data.
      - Held and measured on the extracted vo_dff_1 with the bench dff_pushout and its stretch rows
        dff_pushout_at_capture and dff_setup_margin in signoff/volga.toml (44% and 68% push-out at
-       the smallest capturing setup). The rule comes with the characteriser (step 3). Pending
-       ``plan:review:R16_constraint_pushout``.
+       the smallest capturing setup). The characteriser applies the rule to every setup and hold
+       point (tests/test_characterise.py holds a step 1% past the limit to a failure and 1% inside
+       it to a pass), and signoff's arcs check found each constraint working and disturbed 30%
+       short of it in the CI run below.
    * - R17
      - A gated output at 0 sits at VGND in sleep and turns on the always-on receivers, each of which
        then draws about 2 uA.
@@ -220,15 +225,17 @@ not built yet.
      - medium
      - 10 minutes of the hour are held back. The rise and fall searches of a grid point share one
        deck, and the delay-table point is reused as the early-data reference.
-     - The characteriser (step 3), its stage measured on vo_dff_1 before vo_dand4_1 is drawn
-       (step 4).
+     - doc/stage_times.md: the whole CI run took 7.3 minutes on 2 cores and 2.7 on 8, every stage
+       within its share. The two flip-flops' constraints took about 6 CPU-minutes.
 
 The CI run named in the table is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of main at
-commit e587805, 2026-12-22, with the lock beside the clone. It ran ``make`` (netlist and build of
-vo_inv_2, vo_tap, vo_fill_1, vo_fsw_8, vo_dff_1 and vo_dfftm_1, extraction of the two kit cells,
-then ``signoff run signoff/volga.toml -j 8``) and ``make test``, in 77 s. Sign-off ended SIGNOFF
-OPEN. The lock, drc, abutment, lvs, pex, lef, original and faults checks passed. The fault
-parker_gate_to_drain was caught by lvs:vo_fsw_8 and dfftm_sleep_park_swap by
-spec:retention_tm_park. The rebuilt and goals checks had nothing to judge. In spec, fsw_active,
-fsw_sleep and the five retention rows passed at both corners (retention_tm_droop in 30 of 30
-samples at the typical corner), and sizing_sr8 stands on pending. The tests passed (190).
+commit 738e3dc, 2026-12-22, with the lock beside the clone, on 8 cores. It ran ``make`` (netlist and
+build of vo_inv_2, vo_tap, vo_fill_1, vo_fsw_8, vo_dff_1 and vo_dfftm_1, extraction of the two kit
+cells, ``volga views``, then ``signoff run signoff/volga.toml -j 8``) and ``make test``, in 160 s.
+Sign-off ended SIGNOFF OPEN. The lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
+arcs, rebuilt and faults checks passed. The fault parker_gate_to_drain was caught by lvs:vo_fsw_8
+and dfftm_sleep_park_swap by spec:retention_tm_park. In spec, fsw_active, fsw_sleep and the five
+retention rows passed at both corners (retention_tm_droop in 30 of 30 samples at the typical
+corner), and sizing_sr8 stands on pending. The goals check had nothing to judge. The tests passed
+(217). The retention figures of R1, R2 and R18 to R20 were the same in this run as in the run at
+commit e587805 that the record of vo_dfftm_1 names.

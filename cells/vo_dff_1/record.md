@@ -114,6 +114,12 @@ here), which costs it 8 more transistors (32 against 24). The comparison leaves 
 so the area figure flatters vo_dff_1. The kit cell also drives its slave feedback from a node
 of its own, where vo_dff_1 hangs its slave feedback on sb beside the output stage.
 
-Liberty tables, setup and hold are not yet measured; they come with the characteriser (step 3 of the
-order of work in "Volga architecture", section 13). Bench dff_pushout measures how far clock-to-Q
+The Liberty of the library (lib/volga_CORNER.lib, written by `volga views` and equal to the one
+rebuilt in the CI run at commit 738e3dc) gives, at the kit's own grid point for sg13g2_dfrbpq_1
+(0.0186 ns on CLK, 0.3 pF), CLK->Q of 975.6 ps (Q rising) and 821.6 ps (Q falling) at
+typ_1p20V_25C, against the kit Liberty's 987.3 and 820.0 ps. At the middle constraint point (0.3294
+ns on D and on CLK), setup is 117.8 ps (D rising) and 52.7 ps (D falling) and hold -68.4 and 9.2 ps at
+typ_1p20V_25C; at slow_1p08V_125C, 173.8 and 76.3 ps, and -87.4 and 16.2 ps. Each constraint point
+keeps CLK->Q within 10% of its value with early data ("Cases of the second review", section "R16").
+Bench dff_pushout measures how far clock-to-Q
 pushes out near the edge of capture ("Cases of the second review", section "R16").
