@@ -1,4 +1,3 @@
-"""The `volga` command: argument parsing only; each command lives in its own module."""
 from __future__ import annotations
 
 import argparse
