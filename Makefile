@@ -6,7 +6,7 @@ PYTHON ?= python3.11
 JOBS ?= $(shell nproc)
 VENV = .venv
 SIGNOFF_CONFIG = signoff/volga.toml
-SIGNOFF_LOG = build/signoff.log
+SIGNOFF_CONFIGS = $(SIGNOFF_CONFIG) signoff/volga_models.toml
 
 OWN_VOLGA := $(shell command -v volga >/dev/null 2>&1 && python3 -c 'import sys, volga; sys.exit(not volga.__file__.startswith("$(CURDIR)/src/"))' >/dev/null 2>&1 && echo yes)
 ifeq ($(OWN_VOLGA),yes)
@@ -46,7 +46,7 @@ build: netlist
 kitref: build
 	@TIMEFORMAT="stage kitref: %R s"; time signoff extract $(SIGNOFF_CONFIG) sg13g2_inv_2 sg13g2_dfrbpq_1
 
-# each cell as signoff's Magic extracts it, characterised at both corners into build/views/
+# each cell as signoff's Magic extracts it, characterised at every corner into build/views/
 views: build
 	@TIMEFORMAT="stage views: %R s"; time $(VOLGA) views -j $(JOBS)
 
@@ -54,18 +54,21 @@ views: build
 views-commit: views
 	$(PY) -m volga.views.commit
 
-# volga's folder goes first on PATH, since the [[fault]] builds in signoff's copy run `volga build`
+# volga's folder goes first on PATH, since the [[fault]] builds in signoff's copy run `volga build`;
+# each configuration has its own log, and either one failing fails the stage
 signoff: build kitref views
 	@mkdir -p build
-	@TIMEFORMAT="stage signoff: %R s"; time ( set -o pipefail; export PATH="$(VOLGA_BIN):$$PATH"; \
-	  signoff run $(SIGNOFF_CONFIG) -j $(JOBS) 2>&1 | tee $(SIGNOFF_LOG); rc=$$?; \
-	  verdict=$$(grep -v '^[[:space:]]*$$' $(SIGNOFF_LOG) | tail -n 1); \
-	  case "$$verdict" in \
-	    "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) echo "make: sign-off failed (signoff exited $$rc): $$verdict" >&2; exit 1;; \
-	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	    *) echo "make: signoff's last line is no verdict: $$verdict" >&2; exit 1;; \
-	  esac; \
-	  if [ $$rc -ne 0 ]; then echo "make: signoff exited $$rc" >&2; exit $$rc; fi )
+	@TIMEFORMAT="stage signoff: %R s"; time ( set -o pipefail; export PATH="$(VOLGA_BIN):$$PATH"; status=0; \
+	  for config in $(SIGNOFF_CONFIGS); do \
+	    log=build/signoff.$$(basename $$config .toml).log; \
+	    signoff run $$config -j $(JOBS) 2>&1 | tee $$log; rc=$$?; \
+	    verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1); \
+	    case "$$verdict" in \
+	      "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$rc -eq 0 ] || { echo "make: signoff exited $$rc on $$config" >&2; status=1; } ;; \
+	      "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) echo "make: sign-off of $$config failed (signoff exited $$rc): $$verdict" >&2; status=1 ;; \
+	      *) echo "make: signoff's last line on $$config is no verdict: $$verdict" >&2; status=1 ;; \
+	    esac; \
+	  done; exit $$status )
 
 test: setup
 	@$(PY) -c 'import pytest' 2>/dev/null || $(PY) -m pip install --quiet -e '.[test]'

@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-Three design reviews of "Volga architecture" found 23 cases in which the plan, as then written,
-would have failed. They are listed with their failing cases as R1 to R23 in "Design review of the
+Four design reviews of "Volga architecture" found 29 cases in which the plan, as then written,
+would have failed. They are listed with their failing cases as R1 to R29 in "Design review of the
 Volga plan", and the plan now carries a fix for each. A fix is covered by a test or a sign-off entry
 of the repository, or by a part that is not built yet. Such a part is named with its step of the
 order of work ("Volga architecture", section 13), and it stands on the pending list of the sign-off
@@ -11,6 +11,12 @@ configuration (signoff/pending) under the row given until it is built.
 Severity is high where the case lets a faulty cell or block pass sign-off or lose data, medium where
 a check, run or budget fails in a way that is seen, and low where work is repeated or done out of
 order with no wrong result.
+
+R24 to R29 are the cases of the review of steps 4 to 7, which read the plan, ran OpenROAD on the
+built views and placed and routed 19 of the drawn cells in a routing probe. The probe also found
+that OpenROAD reached SLEEP and PARK of vo_dfftm_1 only off the Metal2 track grid, and that tap and
+fill cells of CLASS CORE count as logic. Both are repaired in the cells (tests/test_pin_access.py and
+tests/test_lef_class.py).
 
 R15 to R19 are the five cases of the second review (issue "Cases from a second review of the
 plan"). Each was checked against the plan and held. The fix of R18 is built with the retention
@@ -75,7 +81,7 @@ not built yet.
      - Candidates are scored with ``signoff extract --to`` and ``signoff sim`` and picked under a
        4.0% guard band set from a repeatability run. The Parker is chosen by its sleep criteria in
        a stated order.
-     - ``volga size`` (step 7) and the row sizing_sr8, on the register of vo_dff_1 as baseline.
+     - ``volga size`` (step 6) and the row sizing_sr8, on the register of vo_dff_1 as baseline.
        Pending ``volga:spec:sizing_sr8``.
    * - R6
      - ``volga check`` at step 1 needed a LEF that only ``volga views`` wrote.
@@ -101,7 +107,7 @@ not built yet.
        ``test_fingers_only_for_switches``) and tests/test_fsw_layout.py
        (``test_gate_count_is_the_netlist_finger_count``,
        ``test_other_finger_counts_draw_that_many_fingers``). A pick other than 8 becomes a library
-       cell with ``volga size`` (step 7).
+       cell with ``volga size`` (step 6).
    * - R9
      - About 6,000 constraint runs took 20 to 80 minutes on 2 cores.
      - medium
@@ -114,7 +120,7 @@ not built yet.
      - The sizing search had 324 candidates, 1.4 to 4 hours on 2 cores.
      - medium
      - Two stages and a confirmation, about 30 to 40 runs. The full search is a separate issue.
-     - ``volga size`` (step 7).
+     - ``volga size`` (step 6).
    * - R11
      - A layout change forced the re-characterisation of all cells.
      - low
@@ -152,7 +158,7 @@ not built yet.
        delayed by td and held low from park to park. Their Liberty states setup of A to D to the
        rise of CLK and hold to its fall.
      - Held, not simulated. vo_dand4_1 and its Liberty (step 4), ECLK in ``volga block`` (step 5),
-       and the td window in the sign-off of the block (step 6). Pending
+       and the td window in the sign-off of the block (step 7). Pending
        ``plan:review:R15_domino_eval_clock``.
    * - R16
      - Setup and hold found by the captured value alone pair with a clock-to-Q far past the delay
@@ -193,8 +199,8 @@ not built yet.
        The Parker search keeps only candidates that pass them.
      - Rows retention_tm_sleep (22.0% typ, 26.1% slow) and retention_tm_droop (30 of 30 samples)
        passed in the CI run below, with the hold SNM printed beside them (stretch row
-       hold_snm_sleep). The Parker search comes with ``volga size`` (step 7). Pending
-       ``plan:review:R19_parker_margin``.
+       hold_snm_sleep). The Parker search comes with ``volga size`` (step 6). Pending
+       ``plan:review:R19_R26_parker_margin``.
    * - R20
      - The project's copy of the specification lacked the two margin rows, so a vo_dfftm_1 with
        VGND at 70% of vdd in sleep would sign off in CI.
@@ -216,9 +222,9 @@ not built yet.
        CI green.
      - high
      - The block has a separate configuration (signoff/sr8.toml, kind block) that judges timing
-       at both corners with propagated clocks, as well as function, the grid with VGND, DRC and
+       at three corners with propagated clocks, as well as function, the grid with VGND, DRC and
        LVS.
-     - The sign-off of the block (step 6).
+     - The sign-off of the block (step 7).
    * - R23
      - Constraints of vo_dff_1, vo_dfftm_1 and vo_dand4_1 came to about 32 CPU-minutes, over the
        15-minute share, and the shares left no margin in the hour.
@@ -227,6 +233,55 @@ not built yet.
        deck, and the delay-table point is reused as the early-data reference.
      - doc/stage_times.md: the whole CI run took 7.3 minutes on 2 cores and 2.7 on 8, every stage
        within its share. The two flip-flops' constraints took about 6 CPU-minutes.
+   * - R24
+     - ORFS's floorplan removed an inputs-only vo_fsw_8 as dead logic, with its VGND, so the block
+       had no shared switch.
+     - high
+     - A PRE_FLOORPLAN_TCL hook of the block's flow sets dont_touch on every instance.
+     - ``volga block`` (step 5), judged by signoff's routed check, which asks that the block use
+       every row cell. Pending ``plan:review:R24_dont_touch``.
+   * - R25
+     - The footer search varied vo_fsw_8, which carries about 0.72 mA against the 5.5 mA of the
+       eight cells' own footers, so bisection over N alone finds no pass or a switch over 100 um
+       wide.
+     - medium
+     - Stage 1 of the sizing loop searches the cells' own footer fingers and type together with
+       vo_fsw_N's type, L and N, scored by the register's total area.
+     - ``volga size`` (step 6) with the bench sr8. Pending ``plan:review:R25_footer_search``.
+   * - R26
+     - The Parker candidates were judged on retention_tm, one vo_dfftm_1 whose VGND is joined to
+       nothing else, so every candidate got the same figures.
+     - high
+     - Every Parker candidate, the cells' own and vo_fsw_N's, is judged on the register in
+       retention, eight vo_dfftm_1 and the vo_fsw_N on one VGND, by the locked rows retention_sr8,
+       retention_sr8_sleep and retention_sr8_droop.
+     - ``volga size`` (step 6) with the benches retention_sr8 and retention_sr8_droop. The three
+       locked rows stand on pending until those benches exist. Pending
+       ``plan:review:R19_R26_parker_margin``.
+   * - R27
+     - With the typical and slow corners alone the block's timing had no fast corner, so neither
+       hold bound of ECLK was judged.
+     - high
+     - fast_1p32V_m40C (ff, 1.32 V, -40 C) is a locked corner. Every cell is characterised there
+       and every spec row runs there.
+     - FAST_CORNER_RUN
+   * - R28
+     - tapcell without end caps put the first tap of each row one pitch in from its start, and the
+       kit's deck reported LU.a 9 and LU.b 4 on the routed probe.
+     - high
+     - vo_tap is also every row's end cap (``-endcap_master vo_tap``). Its LEF class is CORE
+       WELLTAP and vo_fill_1's CORE SPACER, so that OpenROAD counts neither as logic.
+     - ``volga block`` (step 5), judged by the routed check's DRC. The LEF classes are held by
+       tests/test_lef_class.py. Pending ``plan:review:R28_endcaps``.
+   * - R29
+     - VGND as a routed net stopped the detailed router (DRT-0307 as a signal net on a pin of USE
+       GROUND, DRT-0305 as a ground net that is not special). Left to add_global_connection alone,
+       VGND is open wherever gated cells do not abut.
+     - high
+     - pdn.tcl draws VGND as a special net, a Metal2 rail along every row on the VGND track,
+       strapped to vo_fsw_8.
+     - ``volga block`` (step 5), judged by the routed check's LVS. Pending
+       ``plan:review:R29_vgnd_rail``.
 
 The CI run named in the table is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of main at
 commit 738e3dc, 2026-12-22, with the lock beside the clone, on 8 cores. It ran ``make`` (netlist and

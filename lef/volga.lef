@@ -21,7 +21,7 @@ MACRO vo_inv_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.090 2.160 0.350 2.580 ;
+        RECT 0.090 2.160 0.585 2.580 ;
     END
   END A
   PIN Y
@@ -30,7 +30,7 @@ MACRO vo_inv_2
     PORT
       LAYER Metal1 ;
         RECT 0.895 0.480 1.055 4.340 ;
-        RECT 0.895 2.100 1.275 2.940 ;
+        RECT 0.855 2.100 1.065 2.940 ;
     END
   END Y
   PIN VDD
@@ -59,7 +59,7 @@ MACRO vo_inv_2
 END vo_inv_2
 
 MACRO vo_tap
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN vo_tap 0 0 ;
   SIZE 0.960 BY 5.040 ;
@@ -91,7 +91,7 @@ MACRO vo_tap
 END vo_tap
 
 MACRO vo_fill_1
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN vo_fill_1 0 0 ;
   SIZE 0.480 BY 5.040 ;
@@ -129,7 +129,7 @@ MACRO vo_fsw_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.755 3.280 11.825 3.440 ;
+        RECT 5.755 3.280 11.825 3.490 ;
     END
   END SLEEP
   PIN PARK
@@ -137,8 +137,8 @@ MACRO vo_fsw_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.640 2.440 3.110 2.600 ;
-        RECT 2.950 2.330 3.110 2.600 ;
+        RECT 0.335 2.440 3.110 2.650 ;
+        RECT 2.950 2.330 3.110 2.650 ;
     END
   END PARK
   PIN VGND
@@ -203,7 +203,7 @@ MACRO vo_dff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 1.995 1.525 2.245 ;
+        RECT 0.815 1.995 1.285 2.245 ;
     END
   END CLK
   PIN D
@@ -211,7 +211,7 @@ MACRO vo_dff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.015 1.995 2.545 2.245 ;
+        RECT 1.775 1.995 2.305 2.245 ;
     END
   END D
   PIN Q
@@ -219,8 +219,8 @@ MACRO vo_dff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.690 0.470 7.850 4.550 ;
-        RECT 7.690 1.995 8.065 2.205 ;
+        RECT 7.450 0.470 7.610 4.550 ;
+        RECT 7.450 1.995 7.825 2.205 ;
     END
   END Q
   PIN VDD
@@ -243,62 +243,62 @@ MACRO vo_dff_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.060 0.240 1.220 1.070 ;
-      RECT 2.080 0.240 2.240 0.740 ;
-      RECT 4.120 0.240 4.280 0.740 ;
-      RECT 6.160 0.240 6.320 0.740 ;
-      RECT 7.180 0.240 7.340 1.070 ;
-      RECT 0.550 0.470 0.710 1.200 ;
-      RECT 1.570 0.470 1.730 1.200 ;
-      RECT 2.590 0.480 2.750 1.200 ;
-      RECT 3.100 0.480 3.260 1.200 ;
-      RECT 5.140 0.480 5.300 1.200 ;
-      RECT 4.630 0.570 4.790 1.200 ;
-      RECT 6.670 0.570 6.830 1.200 ;
-      RECT 0.525 1.200 0.735 1.490 ;
-      RECT 1.545 1.200 1.755 1.490 ;
-      RECT 2.565 1.200 2.775 1.490 ;
-      RECT 3.075 1.200 3.285 1.490 ;
-      RECT 4.605 1.200 4.815 1.490 ;
-      RECT 5.115 1.200 5.325 1.490 ;
-      RECT 6.645 1.200 6.855 1.490 ;
-      RECT 4.565 1.670 4.855 1.880 ;
-      RECT 6.605 1.670 6.895 1.880 ;
-      RECT 3.815 1.695 4.565 1.855 ;
-      RECT 5.855 1.695 6.605 1.855 ;
-      RECT 6.895 1.695 7.390 1.855 ;
-      RECT 3.035 2.060 3.325 2.270 ;
-      RECT 5.075 2.060 5.365 2.270 ;
-      RECT 3.325 2.085 4.585 2.245 ;
-      RECT 5.365 2.085 6.625 2.245 ;
-      RECT 1.505 2.450 1.795 2.660 ;
-      RECT 0.755 2.475 1.505 2.635 ;
-      RECT 1.795 2.475 5.605 2.635 ;
-      RECT 0.485 2.930 0.775 3.140 ;
-      RECT 0.775 2.955 5.605 3.115 ;
-      RECT 1.545 3.370 1.755 3.410 ;
-      RECT 1.505 3.410 1.795 3.620 ;
-      RECT 1.795 3.435 5.095 3.595 ;
-      RECT 0.525 3.610 0.735 4.550 ;
-      RECT 1.060 3.610 1.220 4.800 ;
-      RECT 6.645 3.610 6.855 4.550 ;
-      RECT 7.180 3.610 7.340 4.800 ;
-      RECT 1.545 3.620 1.755 4.550 ;
-      RECT 4.605 3.900 4.815 4.500 ;
-      RECT 2.080 4.020 2.240 4.800 ;
-      RECT 2.565 4.020 2.775 4.620 ;
-      RECT 3.075 4.130 3.285 4.560 ;
-      RECT 5.115 4.130 5.325 4.560 ;
-      RECT 4.120 4.300 4.280 4.800 ;
-      RECT 6.160 4.300 6.320 4.800 ;
+      RECT 0.820 0.240 0.980 1.070 ;
+      RECT 1.840 0.240 2.000 0.740 ;
+      RECT 3.880 0.240 4.040 0.740 ;
+      RECT 5.920 0.240 6.080 0.740 ;
+      RECT 6.940 0.240 7.100 1.070 ;
+      RECT 0.310 0.470 0.470 1.200 ;
+      RECT 1.330 0.470 1.490 1.200 ;
+      RECT 2.350 0.480 2.510 1.200 ;
+      RECT 2.860 0.480 3.020 1.200 ;
+      RECT 4.900 0.480 5.060 1.200 ;
+      RECT 4.390 0.570 4.550 1.200 ;
+      RECT 6.430 0.570 6.590 1.200 ;
+      RECT 0.285 1.200 0.495 1.490 ;
+      RECT 1.305 1.200 1.515 1.490 ;
+      RECT 2.325 1.200 2.535 1.490 ;
+      RECT 2.835 1.200 3.045 1.490 ;
+      RECT 4.365 1.200 4.575 1.490 ;
+      RECT 4.875 1.200 5.085 1.490 ;
+      RECT 6.405 1.200 6.615 1.490 ;
+      RECT 4.325 1.670 4.615 1.880 ;
+      RECT 6.365 1.670 6.655 1.880 ;
+      RECT 3.575 1.695 4.325 1.855 ;
+      RECT 5.615 1.695 6.365 1.855 ;
+      RECT 6.655 1.695 7.150 1.855 ;
+      RECT 2.795 2.060 3.085 2.270 ;
+      RECT 4.835 2.060 5.125 2.270 ;
+      RECT 3.085 2.085 4.345 2.245 ;
+      RECT 5.125 2.085 6.385 2.245 ;
+      RECT 1.265 2.450 1.555 2.660 ;
+      RECT 0.515 2.475 1.265 2.635 ;
+      RECT 1.555 2.475 5.365 2.635 ;
+      RECT 0.245 2.930 0.535 3.140 ;
+      RECT 0.535 2.955 5.365 3.115 ;
+      RECT 1.305 3.370 1.515 3.410 ;
+      RECT 1.265 3.410 1.555 3.620 ;
+      RECT 1.555 3.435 4.855 3.595 ;
+      RECT 0.285 3.610 0.495 4.550 ;
+      RECT 0.820 3.610 0.980 4.800 ;
+      RECT 6.405 3.610 6.615 4.550 ;
+      RECT 6.940 3.610 7.100 4.800 ;
+      RECT 1.305 3.620 1.515 4.550 ;
+      RECT 4.365 3.900 4.575 4.500 ;
+      RECT 1.840 4.020 2.000 4.800 ;
+      RECT 2.325 4.020 2.535 4.620 ;
+      RECT 2.835 4.130 3.045 4.560 ;
+      RECT 4.875 4.130 5.085 4.560 ;
+      RECT 3.880 4.300 4.040 4.800 ;
+      RECT 5.920 4.300 6.080 4.800 ;
     LAYER Metal2 ;
-      RECT 0.530 1.200 0.730 3.900 ;
-      RECT 1.550 1.200 1.750 3.660 ;
-      RECT 2.570 1.200 2.770 4.310 ;
-      RECT 3.080 1.200 3.280 4.420 ;
-      RECT 4.610 1.200 4.810 4.190 ;
-      RECT 5.120 1.200 5.320 4.420 ;
-      RECT 6.650 1.200 6.850 3.900 ;
+      RECT 0.290 1.200 0.490 3.900 ;
+      RECT 1.310 1.200 1.510 3.660 ;
+      RECT 2.330 1.200 2.530 4.310 ;
+      RECT 2.840 1.200 3.040 4.420 ;
+      RECT 4.370 1.200 4.570 4.190 ;
+      RECT 4.880 1.200 5.080 4.420 ;
+      RECT 6.410 1.200 6.610 3.900 ;
   END
 END vo_dff_1
 
@@ -306,7 +306,7 @@ MACRO vo_dfftm_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN vo_dfftm_1 0 0 ;
-  SIZE 9.600 BY 5.040 ;
+  SIZE 10.080 BY 5.040 ;
   SYMMETRY X Y ;
   SITE vo_site ;
   PIN CLK
@@ -314,7 +314,7 @@ MACRO vo_dfftm_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 1.995 1.525 2.245 ;
+        RECT 0.815 1.995 1.285 2.245 ;
     END
   END CLK
   PIN D
@@ -322,7 +322,7 @@ MACRO vo_dfftm_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.015 1.995 2.545 2.245 ;
+        RECT 1.775 1.995 2.305 2.245 ;
     END
   END D
   PIN SLEEP
@@ -330,7 +330,7 @@ MACRO vo_dfftm_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.455 2.415 9.505 2.635 ;
+        RECT 8.215 2.415 9.265 2.635 ;
     END
   END SLEEP
   PIN PARK
@@ -338,7 +338,7 @@ MACRO vo_dfftm_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.455 3.255 9.505 3.595 ;
+        RECT 8.215 3.255 9.745 3.595 ;
     END
   END PARK
   PIN Q
@@ -346,8 +346,8 @@ MACRO vo_dfftm_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.690 0.470 7.850 4.550 ;
-        RECT 7.690 1.995 8.065 2.205 ;
+        RECT 7.450 0.470 7.610 4.550 ;
+        RECT 7.450 1.995 7.825 2.205 ;
     END
   END Q
   PIN VGND
@@ -356,7 +356,7 @@ MACRO vo_dfftm_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.690 9.600 0.990 ;
+        RECT 0.000 0.690 10.080 0.990 ;
     END
   END VGND
   PIN VDD
@@ -365,7 +365,7 @@ MACRO vo_dfftm_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.800 9.600 5.280 ;
+        RECT 0.000 4.800 10.080 5.280 ;
     END
   END VDD
   PIN VSS
@@ -374,84 +374,84 @@ MACRO vo_dfftm_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.240 9.600 0.240 ;
+        RECT 0.000 -0.240 10.080 0.240 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 8.760 0.240 8.920 1.200 ;
-      RECT 0.550 0.470 0.710 1.200 ;
-      RECT 1.060 0.470 1.220 0.695 ;
-      RECT 1.570 0.470 1.730 1.200 ;
-      RECT 7.180 0.470 7.340 0.695 ;
-      RECT 2.080 0.480 2.240 0.695 ;
-      RECT 2.590 0.480 2.750 1.200 ;
-      RECT 3.100 0.480 3.260 1.200 ;
-      RECT 4.120 0.480 4.280 0.695 ;
-      RECT 5.140 0.480 5.300 1.200 ;
-      RECT 6.160 0.480 6.320 0.695 ;
-      RECT 8.250 0.490 8.410 0.695 ;
-      RECT 4.630 0.570 4.790 1.200 ;
-      RECT 6.670 0.570 6.830 1.200 ;
-      RECT 1.035 0.695 1.245 0.985 ;
-      RECT 2.055 0.695 2.265 0.985 ;
-      RECT 4.095 0.695 4.305 0.985 ;
-      RECT 6.135 0.695 6.345 0.985 ;
-      RECT 7.155 0.695 7.365 0.985 ;
-      RECT 8.225 0.695 8.435 0.985 ;
-      RECT 1.060 0.985 1.220 1.070 ;
-      RECT 7.180 0.985 7.340 1.070 ;
-      RECT 8.250 0.985 8.410 2.110 ;
-      RECT 0.525 1.200 0.735 1.490 ;
-      RECT 1.545 1.200 1.755 1.490 ;
-      RECT 2.565 1.200 2.775 1.490 ;
-      RECT 3.075 1.200 3.285 1.490 ;
-      RECT 4.605 1.200 4.815 1.490 ;
-      RECT 5.115 1.200 5.325 1.490 ;
-      RECT 6.645 1.200 6.855 1.490 ;
-      RECT 8.735 1.200 8.945 1.490 ;
-      RECT 8.760 1.490 8.920 2.110 ;
-      RECT 4.565 1.670 4.855 1.880 ;
-      RECT 6.605 1.670 6.895 1.880 ;
-      RECT 3.815 1.695 4.565 1.855 ;
-      RECT 5.855 1.695 6.605 1.855 ;
-      RECT 6.895 1.695 7.390 1.855 ;
-      RECT 3.035 2.060 3.325 2.270 ;
-      RECT 5.075 2.060 5.365 2.270 ;
-      RECT 3.325 2.085 4.585 2.245 ;
-      RECT 5.365 2.085 6.625 2.245 ;
-      RECT 1.505 2.450 1.795 2.660 ;
-      RECT 0.755 2.475 1.505 2.635 ;
-      RECT 1.795 2.475 5.605 2.635 ;
-      RECT 0.485 2.930 0.775 3.140 ;
-      RECT 0.775 2.955 5.605 3.115 ;
-      RECT 1.545 3.370 1.755 3.410 ;
-      RECT 1.505 3.410 1.795 3.620 ;
-      RECT 1.795 3.435 5.095 3.595 ;
-      RECT 0.525 3.610 0.735 4.550 ;
-      RECT 1.060 3.610 1.220 4.800 ;
-      RECT 6.645 3.610 6.855 4.550 ;
-      RECT 7.180 3.610 7.340 4.800 ;
-      RECT 1.545 3.620 1.755 4.550 ;
-      RECT 4.605 3.900 4.815 4.500 ;
-      RECT 2.080 4.020 2.240 4.800 ;
-      RECT 2.565 4.020 2.775 4.620 ;
-      RECT 3.075 4.130 3.285 4.560 ;
-      RECT 5.115 4.130 5.325 4.560 ;
-      RECT 8.225 4.130 8.435 4.560 ;
-      RECT 8.735 4.130 8.945 4.560 ;
-      RECT 4.120 4.300 4.280 4.800 ;
-      RECT 6.160 4.300 6.320 4.800 ;
+      RECT 8.520 0.240 8.680 1.200 ;
+      RECT 0.310 0.470 0.470 1.200 ;
+      RECT 0.820 0.470 0.980 0.695 ;
+      RECT 1.330 0.470 1.490 1.200 ;
+      RECT 6.940 0.470 7.100 0.695 ;
+      RECT 1.840 0.480 2.000 0.695 ;
+      RECT 2.350 0.480 2.510 1.200 ;
+      RECT 2.860 0.480 3.020 1.200 ;
+      RECT 3.880 0.480 4.040 0.695 ;
+      RECT 4.900 0.480 5.060 1.200 ;
+      RECT 5.920 0.480 6.080 0.695 ;
+      RECT 8.010 0.490 8.170 0.695 ;
+      RECT 4.390 0.570 4.550 1.200 ;
+      RECT 6.430 0.570 6.590 1.200 ;
+      RECT 0.795 0.695 1.005 0.985 ;
+      RECT 1.815 0.695 2.025 0.985 ;
+      RECT 3.855 0.695 4.065 0.985 ;
+      RECT 5.895 0.695 6.105 0.985 ;
+      RECT 6.915 0.695 7.125 0.985 ;
+      RECT 7.985 0.695 8.195 0.985 ;
+      RECT 0.820 0.985 0.980 1.070 ;
+      RECT 6.940 0.985 7.100 1.070 ;
+      RECT 8.010 0.985 8.170 2.110 ;
+      RECT 0.285 1.200 0.495 1.490 ;
+      RECT 1.305 1.200 1.515 1.490 ;
+      RECT 2.325 1.200 2.535 1.490 ;
+      RECT 2.835 1.200 3.045 1.490 ;
+      RECT 4.365 1.200 4.575 1.490 ;
+      RECT 4.875 1.200 5.085 1.490 ;
+      RECT 6.405 1.200 6.615 1.490 ;
+      RECT 8.495 1.200 8.705 1.490 ;
+      RECT 8.520 1.490 8.680 2.110 ;
+      RECT 4.325 1.670 4.615 1.880 ;
+      RECT 6.365 1.670 6.655 1.880 ;
+      RECT 3.575 1.695 4.325 1.855 ;
+      RECT 5.615 1.695 6.365 1.855 ;
+      RECT 6.655 1.695 7.150 1.855 ;
+      RECT 2.795 2.060 3.085 2.270 ;
+      RECT 4.835 2.060 5.125 2.270 ;
+      RECT 3.085 2.085 4.345 2.245 ;
+      RECT 5.125 2.085 6.385 2.245 ;
+      RECT 1.265 2.450 1.555 2.660 ;
+      RECT 0.515 2.475 1.265 2.635 ;
+      RECT 1.555 2.475 5.365 2.635 ;
+      RECT 0.245 2.930 0.535 3.140 ;
+      RECT 0.535 2.955 5.365 3.115 ;
+      RECT 1.305 3.370 1.515 3.410 ;
+      RECT 1.265 3.410 1.555 3.620 ;
+      RECT 1.555 3.435 4.855 3.595 ;
+      RECT 0.285 3.610 0.495 4.550 ;
+      RECT 0.820 3.610 0.980 4.800 ;
+      RECT 6.405 3.610 6.615 4.550 ;
+      RECT 6.940 3.610 7.100 4.800 ;
+      RECT 1.305 3.620 1.515 4.550 ;
+      RECT 4.365 3.900 4.575 4.500 ;
+      RECT 1.840 4.020 2.000 4.800 ;
+      RECT 2.325 4.020 2.535 4.620 ;
+      RECT 2.835 4.130 3.045 4.560 ;
+      RECT 4.875 4.130 5.085 4.560 ;
+      RECT 7.985 4.130 8.195 4.560 ;
+      RECT 8.495 4.130 8.705 4.560 ;
+      RECT 3.880 4.300 4.040 4.800 ;
+      RECT 5.920 4.300 6.080 4.800 ;
     LAYER Metal2 ;
-      RECT 8.230 0.990 8.430 4.420 ;
-      RECT 0.530 1.200 0.730 3.900 ;
-      RECT 1.550 1.200 1.750 3.660 ;
-      RECT 2.570 1.200 2.770 4.310 ;
-      RECT 3.080 1.200 3.280 4.420 ;
-      RECT 4.610 1.200 4.810 4.190 ;
-      RECT 5.120 1.200 5.320 4.420 ;
-      RECT 6.650 1.200 6.850 3.900 ;
-      RECT 8.740 1.200 8.940 4.420 ;
+      RECT 7.990 0.990 8.190 4.420 ;
+      RECT 0.290 1.200 0.490 3.900 ;
+      RECT 1.310 1.200 1.510 3.660 ;
+      RECT 2.330 1.200 2.530 4.310 ;
+      RECT 2.840 1.200 3.040 4.420 ;
+      RECT 4.370 1.200 4.570 4.190 ;
+      RECT 4.880 1.200 5.080 4.420 ;
+      RECT 6.410 1.200 6.610 3.900 ;
+      RECT 8.500 1.200 8.700 4.420 ;
   END
 END vo_dfftm_1
 

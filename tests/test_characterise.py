@@ -223,8 +223,9 @@ def test_inverter_energy_from_its_supplies_is_its_loads_cv2(tmp_path):
     """Into 0.6 pF the inverter's own energy is under 1% of C V2: VDD gives C V2 as the output rises and
     ground takes it back as it falls, so each edge's table entry carries about half of that alone."""
     cell, at = inverter(), corner()
-    load = SETTINGS.cell_loads(cell.drive)[4]
-    text, plan = arcs.delay_deck(cell, at, extracted("vo_inv_2"), SETTINGS, 0, 4)
+    last = len(SETTINGS.loads) - 1
+    load = SETTINGS.cell_loads(cell.drive)[last]
+    text, plan = arcs.delay_deck(cell, at, extracted("vo_inv_2"), SETTINGS, 0, last)
     rises, falls = arcs.edges(cell, at, SETTINGS, plan, run(text, tmp_path), "inv")
     cv2 = load * 1e-12 * at.vdd ** 2
     assert rises.after["Y"] == 0 and falls.after["Y"] == 1

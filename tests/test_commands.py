@@ -1,8 +1,3 @@
-"""The commands' failures on missing and garbled inputs, each with a one-line reason, and their good path.
-
-Each test works in a copy of the project's cells under tmp_path (VOLGA_ROOT), so build/ of the
-checkout is not touched.
-"""
 from __future__ import annotations
 
 import shutil

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from volga import build, netlist, spicenet
+from volga import build, netlist, pinaccess, spicenet
 from volga.errors import VolgaError
 from volga.layout import dff
 from volga.layout import template as T
@@ -14,6 +14,7 @@ from volga.layout.rules import layer
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["vo_dff_1", "vo_dfftm_1"]
+SITES = 21
 CORE = [name for pairs in dff.STRIPS for pair in pairs for name in pair]
 MASKS = ("Activ", "GatPoly", "Cont")
 
@@ -68,11 +69,11 @@ def _dbu(value: float) -> int:
 
 
 def _core_x(net: spicenet.Subckt) -> list[float]:
-    return dff.core(net, 20, "VGND").x
+    return dff.core(net, SITES, "VGND").x
 
 
 def _core_right(net: spicenet.Subckt) -> float:
-    core = dff.core(net, 20, "VGND")
+    core = dff.core(net, SITES, "VGND")
     return core.x[-1] + core.pitch / 2
 
 
@@ -106,9 +107,9 @@ def missing_pins(lef: Path, names: list[str]) -> list[str]:
     return [name for name in names if f"  PIN {name}\n" not in text]
 
 
-def test_builds_twenty_sites_wide(built):
+def test_builds_twenty_one_sites_wide(built):
     gds, _, _ = built["vo_dfftm_1"]
-    assert _region(gds, "prBoundary.boundary").bbox().width() == _dbu(T.width(20))
+    assert _region(gds, "prBoundary.boundary").bbox().width() == _dbu(T.width(SITES))
 
 
 def test_core_devices_and_places_are_vo_dff_1s(built):
@@ -155,9 +156,15 @@ def test_switch_pins_exist(built):
     gds = built["vo_dfftm_1"][0]
     strip = _region(gds, "Metal2.pin").bbox()
     assert (strip.left, strip.bottom, strip.right, strip.top) == \
-        (0, _dbu(T.VGND_LO), _dbu(T.width(20)), _dbu(T.VGND_HI))
+        (0, _dbu(T.VGND_LO), _dbu(T.width(SITES)), _dbu(T.VGND_HI))
 
 
 def test_missing_switch_pins_are_found(built):
     _, lef, _ = built["vo_dff_1"]
     assert missing_pins(lef, ["SLEEP", "PARK", "VGND"]) == ["SLEEP", "PARK", "VGND"]
+
+
+def test_sleep_and_park_land_on_tracks_19_and_20(built):
+    _, lef, _ = built["vo_dfftm_1"]
+    sleep, park = pinaccess.separate(pinaccess.read_macro(lef), "SLEEP", "PARK")
+    assert (sleep.k, park.k) == (19, 20)

@@ -1,9 +1,3 @@
-"""The fsw bench's post script: figures from the deck's levels, and its refusals.
-
-The script runs as signoff runs it: a separate process, with SIGNOFF_DIR and SIGNOFF_VDD set. The
-limits come from the locked specification (signoff/volga.limits.toml), so that a value just past
-each of them is shown to give a figure past it.
-"""
 from __future__ import annotations
 
 import os

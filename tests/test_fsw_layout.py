@@ -1,9 +1,3 @@
-"""vo_fsw_N layout, from the built GDS: the Parker's VGND island where the template allows it, and one
-footer gate for each finger in the netlist (architecture sections 2 and 3; design review R2, R8).
-
-Each build runs `volga netlist` (xschem) and `volga build` on a copy of cells/vo_fsw_8 in a scratch
-root; a missing xschem, kit or KLayout fails these tests, none is skipped.
-"""
 from __future__ import annotations
 
 import shutil

@@ -1,9 +1,3 @@
-"""Tap pitch (architecture section 3; volga.tappitch): hand calculations, the pitch and one site past it,
-unequal values in both orders, the GDS reader on a GDS written here, and failures on bad input.
-
-The limits are the specification's, LU.a and LU.b ("SG13G2 Layout Rules", section 7.2.2), read from the
-kit, except where a test gives its own unequal pair to see which one binds.
-"""
 from __future__ import annotations
 
 import json
@@ -109,8 +103,7 @@ def test_the_worst_cell_in_either_order(cases, order):
     assert p.at.worst.cell == "far" and p.beyond.worst.cell == "far"
 
 
-# --------------------------------------------------------------------------------------------------
-# The GDS reader, on cells written here with the kit's layer numbers
+# GDS reader on cells written here
 
 def _write(path, cells):
     layout = db.Layout()
@@ -185,8 +178,7 @@ def _inv(tmp_path):
     return path
 
 
-# --------------------------------------------------------------------------------------------------
-# Missing and garbled input: a VolgaError with its reason, never a result
+# missing and garbled input
 
 def test_missing_case(tmp_path):
     with pytest.raises(VolgaError, match="missing"):

@@ -1,8 +1,3 @@
-"""The template's constants (architecture section 3) and a few rule values held to the document.
-
-The rule values are read from the kit's table by volga.layout.rules; the numbers typed here are those of
-"SG13G2 Layout Rules" (Rev. 0.4), so that a table that drifts from the document fails.
-"""
 from __future__ import annotations
 
 import pytest
@@ -41,7 +36,7 @@ def test_rails_and_nwell():
     ("M1.b", 0.18, "section 5.16"),
 ])
 def test_rule_values_held_to_the_document(name, value, where):
-    # "SG13G2 Layout Rules", the section named: the value printed there.
+    # "SG13G2 Layout Rules" (Rev. 0.4), the section named: the value printed there
     assert rule(name) == pytest.approx(value, abs=1e-9)
 
 

@@ -20,7 +20,7 @@ module vo_dff_1 (CLK, D, Q
   always @(notifier) IQ <= 1'bx;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q : D)) = (0.438, 0.415);
+    (posedge CLK => (Q : D)) = (0.367, 0.358);
     $setuphold(posedge CLK, posedge D, 0.118, -0.068, notifier);
     $setuphold(posedge CLK, negedge D, 0.053, 0.009, notifier);
   endspecify
@@ -49,7 +49,7 @@ module vo_dfftm_1 (CLK, D, SLEEP, PARK, Q
   always @(notifier) IQ <= 1'bx;
   assign Q = SLEEP ? IQ : 1'bx;
   specify
-    (posedge CLK => (Q : D)) = (0.450, 0.479);
+    (posedge CLK => (Q : D)) = (0.382, 0.405);
     $setuphold(posedge CLK, posedge D, 0.122, -0.066, notifier);
     $setuphold(posedge CLK, negedge D, 0.048, 0.018, notifier);
   endspecify
@@ -99,7 +99,7 @@ module vo_inv_2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.360, 0.310);
+    (A => Y) = (0.277, 0.247);
   endspecify
 endmodule
 `endcelldefine

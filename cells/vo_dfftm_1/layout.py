@@ -8,11 +8,14 @@ from volga.layout import dff
 from volga.layout import template as T
 from volga.layout.canvas import Canvas
 from volga.layout.devices import chain
+from volga.layout.route import track_x
 from volga.layout.rules import rule, snap, snap_up
 from volga.spicenet import Subckt
 
-SITES = 20
-SWITCH_TRACK = 19      # Metal2 track of the SLEEP and PARK landings, right of the switch column
+SITES = 21
+# Metal2 tracks of the SLEEP and PARK landings, right of the switch column: the switch column's Metal2
+# bars close the tracks over it, so the cell takes one more site to give each pin a track of its own
+LANDINGS = {"SLEEP": 19, "PARK": 20}
 
 # footer and Parker as drawn, drain, gate, source and body: VGND on the left node, VSS on the right
 SWITCH = {"MF": ("sg13_lv_nmos", ["VGND", "SLEEP", "VSS", "VSS"]),
@@ -35,7 +38,7 @@ def draw(net: Subckt) -> Canvas:
 
     # place switch columns
     # the VGND node's bar and column keep M2.b and M1.b from the Via1 pads of the Q landing
-    q_track = T.m2_track(dff.TRACKS["Q"])
+    q_track = track_x(dff.TRACKS["Q"])
     q_land = core.landing(dff.TRACKS["Q"], dff.LANDING_LINE)
     vgnd_x = snap_up(max(core.x[-1] + core.pitch,
                          q_track + 2 * dff.M2_SIDE + rule("M2.b"),
@@ -62,7 +65,7 @@ def draw(net: Subckt) -> Canvas:
     # pins
     core.pins()
     for name, pad in (("SLEEP", sleep), ("PARK", park)):
-        land = core.landing(SWITCH_TRACK, round((pad[1] + pad[3]) / 2 / T.M1_PITCH))
+        land = core.landing(LANDINGS[name], round((pad[1] + pad[3]) / 2 / T.M1_PITCH))
         if land[2] + rule("M1.b") / 2 > c.width:
             raise VolgaError(f"{net.name}: the {name} landing at {land[2]} comes within M1.b / 2 of the edge")
         c.pin(name, "Metal1", pad[0], min(pad[1], land[1]), land[2], max(pad[3], land[3]))

@@ -8,7 +8,7 @@ from volga.errors import VolgaError
 from volga.layout import template as T
 from volga.layout.canvas import Canvas
 from volga.layout.devices import column_metal, place_mos, poly_contact, tie
-from volga.layout.route import mos_extent, via1
+from volga.layout.route import mos_extent, track_x, via1
 from volga.layout.rules import rule, snap, snap_up
 from volga.spicenet import Subckt
 
@@ -88,15 +88,20 @@ def draw(net: Subckt) -> Canvas:
     pc = poly_contact(c, snap((gx1 + gx2) / 2), gy)
 
     # pins
+    # the bars are as tall as a Via1's Metal1 pad (V1.c above and below the cut), so that a Via1 fits in
+    # them on each Metal2 track they cross
+    bar = snap(rule("V1.a") + 2 * rule("V1.c"))
+    pad = snap(rule("V1.a") / 2 + rule("V1.c1"))
     # SLEEP bar over the gate contacts, on to a Metal2 track
     s_x1, s_x2 = snap(sleep_x[0][0] - c1), snap(sleep_x[-1][2] + c1)
-    k = math.ceil((s_x1 - T.M2_X_OFFSET) / T.SITE_W - 1e-6)
-    s_x2 = max(s_x2, snap(T.m2_track(k) + rule("M1.a") / 2), snap_up(s_x1 + rule("M1.d") / cnt))
-    c.pin("SLEEP", "Metal1", s_x1, snap(sleep_y - cnt / 2), s_x2, snap(sleep_y + cnt / 2))
+    k = math.ceil((s_x1 + pad) / T.M2_PITCH - 1e-6)
+    s_x2 = max(s_x2, snap(track_x(k) + pad), snap_up(s_x1 + rule("M1.d") / bar))
+    s_y = snap(sleep_y - cnt / 2)
+    c.pin("SLEEP", "Metal1", s_x1, s_y, s_x2, snap(s_y + bar))
     # PARK bar from Metal2 track 1, in the empty left margin, to the gate contact, which rises to meet it
-    c.pin("PARK", "Metal1", snap(T.m2_track(1) - rule("M1.a") / 2), snap(park_y - cnt / 2), pc[2],
-          snap(park_y + cnt / 2))
-    c.pin("PARK", "Metal1", pc[0], snap(pc[1] - c1), pc[2], snap(park_y + cnt / 2))
+    p_y = snap(park_y - cnt / 2)
+    c.pin("PARK", "Metal1", snap(track_x(1) - pad), p_y, pc[2], snap(p_y + bar))
+    c.pin("PARK", "Metal1", pc[0], snap(pc[1] - c1), pc[2], snap(p_y + bar))
     c.pin("VGND", "Metal2", 0, T.VGND_LO, c.width, T.VGND_HI, use="GROUND", direction="INOUT", abutment=True)
     c.rails()
 

@@ -1,15 +1,3 @@
-"""`volga build CELL [--fingers N]`: draw a cell from its exported netlist and write its GDS and LEF.
-
-cells/CELL/layout.py defines draw(net) -> Canvas; device W, L, fingers and type come from `net`, the
-schematic's .subckt read from build/netlist/CELL.spice. The build checks that every port has a pin
-labelled on metal in the top cell, then writes build/gds/CELL.gds and build/lef/CELL.lef (pins in the
-netlist's port order, which signoff's lvs takes as the port order) and build/lef/vo_site.lef.
-
-vo_fsw_N (architecture section 2; design review R8): N is the name's and the schematic's. `--fingers N`
-builds vo_fsw_N from a copy of the vo_fsw_8 schematic with N written into its footer MF (ng = N, w
-scaled to keep the finger width), under build/cells/vo_fsw_N/, and refuses an N that disagrees with
-the name. Without --fingers, a vo_fsw_N schematic whose footer has another finger count is refused.
-"""
 from __future__ import annotations
 
 import importlib.util

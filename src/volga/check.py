@@ -1,8 +1,3 @@
-"""`volga check CELL`: signoff's extraction of one cell, then signoff's drawn checks on the library.
-
-Volga writes no DRC or LVS of its own: both steps are `signoff` commands and their output is printed
-as signoff wrote it. The exit code is signoff's.
-"""
 from __future__ import annotations
 
 import shutil

@@ -1,5 +1,2 @@
-"""One error type: every command stops with a one-line reason."""
-
-
 class VolgaError(Exception):
     """A failure the user can act on; the CLI prints str(err) on one line and exits 1."""

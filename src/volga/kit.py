@@ -1,4 +1,3 @@
-"""Where the process kit lies. Only the kits under $PDK_ROOT are used; Volga knows one: ihp-sg13g2."""
 import os
 from pathlib import Path
 

@@ -1,10 +1,3 @@
-"""`volga netlist CELL`: xschem batch export of cells/CELL/CELL.sch as a .subckt in the symbol's port order.
-
-xschem runs with the kit's xschemrc in batch mode (-n -s -q -x), with `lvs_netlist` (the kit symbols'
-lvs_format: M devices named by their model) and `top_subckt` (the top as a .subckt whose ports follow
-CELL.sym). HOME/.xschem is made first and the undo buffer kept in memory, so that several runs can
-start at once with an empty HOME (design review R14).
-"""
 from __future__ import annotations
 
 import os
@@ -68,6 +61,7 @@ def export(cell: str) -> Path:
         raise VolgaError("xschem not found on PATH")
     rc = kit_file("libs.tech", "xschem", "xschemrc")
     ports = symbol_ports(sym)
+    # xschem stops without HOME/.xschem, and its undo files on disk clash between parallel runs
     home = Path(os.environ.get("HOME") or tempfile.gettempdir())
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, HOME=str(home), PDK=KIT)

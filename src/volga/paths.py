@@ -1,4 +1,3 @@
-"""Where a cell's sources and build products lie, relative to the project's root (the working folder)."""
 from __future__ import annotations
 
 import os

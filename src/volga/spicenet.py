@@ -1,4 +1,3 @@
-"""Read the top .subckt of an exported netlist: ports in order, and each device's model and sizes."""
 from __future__ import annotations
 
 import re

@@ -1,54 +1,3 @@
-"""Tap pitch (architecture section 3): how far apart vo_tap may stand, derived from LU.a and LU.b.
-
-"SG13G2 Layout Rules", section 7.2.2: LU.a allows at most 20 um from any P+ Activ in NWell to an NWell
-tie, LU.b at most 20 um from any N+ Activ in PWell to a substrate tie. Both values are the
-specification's, read through volga.layout.rules.rule('LU.a') and rule('LU.b'), never typed here.
-
-The placement modelled is OpenROAD's `tapcell -distance D -tapcell_master vo_tap -endcap_master vo_tap`.
-OpenROAD's Tapcell documentation says only that -distance is "the distance (in microns) between each
-tapcell in the checkerboard"; its source (Tapcell::insertTapcells) and a run of the installed openroad
-on ihp-sg13g2 rows show what that means: in each row a tap every 2D, the first at D in even rows and
-at 2D in odd rows, so that neighbouring rows are offset by D; the first and last row get one every D;
-an endcap at both ends of every row (the right one flipped), and a tap that would overlap an endcap
-is left out. D is the largest multiple of the site width for which every point is in reach.
-
-    ...                                                              (the top row, like row 0, every D)
-    row 3 (MX)  E . . . . . . . T . . . . . . . T . . . . . . . E    T: vo_tap, E: vo_tap as endcap
-    row 2 (R0)  E . . . T . . . . . . . T . . . . . . . T . . . E    rows 2k and 2k+1 share VDD and
-    row 1 (MX)  E . . . . . . . T . . . . . . . T . . . . . . . E    one NWell; rows 2k-1 and 2k
-    row 0 (R0)  E . . . T . . . T . . . T . . . T . . . T . . . E    share VSS; the substrate is one
-                |<- D ->|<- D ->|
-
-Three scenes hold every case of a long row: the interior (own taps 2D apart, both neighbour rows
-offset by D), the row start (endcaps at x = 0, first taps at D and 2D) and the row end (the last tap
-of a row left out for overlapping the endcap, so that its gap runs to 2D + w - site, w the tap's
-width). A point is out of reach when its Euclidean distance to the nearest tie of its own well
-exceeds the limit: P+ Activ in the row's NWell reaches the NWell ties (Activ without pSD inside
-NWell) of its own row and of the flipped row that shares its VDD rail; N+ Activ in PWell reaches the
-substrate ties (Activ with pSD outside NWell) of every row. P+ Activ in an NWell island of a cell (a
-Parker's body on VGND) reaches only that island's ties, inside the cell.
-
-Conservative choices, each stricter than the rule or than a real placement:
-- A row cell's diffusion can lie anywhere along the row, since cells of any width fill the gaps, so
-  only its height counts: every point of every P+ and N+ Activ at every x (gates included).
-- Each tap, in every scene, stands in whichever of its two flips (N or FN; S or FS in MX rows) is
-  farther from the point judged, so an asymmetric tap costs its worst.
-- Distance is Euclidean, the metric in which the rule's space is measured; the kit's own LU.b deck
-  grows the ties by 40 octagonal steps of 0.5 um, which reaches 21.65 um on the diagonals, so this is
-  the stricter of the two. Within the straight NWell band of a row pair the straight line stays in
-  the well, so it equals the in-well distance that the kit's LU.a check measures.
-- The largest distance is found by branch and bound on the 1-Lipschitz distance field, to TOL_UM;
-  a point whose bound straddles the limit counts as out of reach.
-Not modelled: rows cut by macros (tapcell gives them a tap every D, which is no worse); and the
-in-well path past a cell whose VDD NWell is only a strip along its top edge (vo_fsw_N: NW.a high,
-from y = 4.66): the well stays in one piece through it, but a straight line from a P+ point beside it
-to a tie beyond it can leave the well, and the in-well path that the kit's LU.a check measures bends
-up into the strip (up to about 4 um longer). The block's DRC with the kit's deck (signoff's routed
-check) judges that case.
-
-The pure functions (reach, pitch) take a Library of boxes; read_library reads one from the built GDS
-(build/gds/CELL.gds) and load_case from a JSON file of synthetic boxes (tests/cases/tappitch/).
-"""
 from __future__ import annotations
 
 import heapq
@@ -71,8 +20,7 @@ RULE_OF = {P_IN_NWELL: "LU.a", N_IN_PWELL: "LU.b"}
 TIE_OF = {P_IN_NWELL: "NWell tie", N_IN_PWELL: "substrate tie"}
 
 
-# --------------------------------------------------------------------------------------------------
-# Inputs: boxes in um, in the cell's own frame (N orientation, origin at the prBoundary's lower left)
+# boxes in um, cell frame (N, origin at the prBoundary's lower left)
 
 @dataclass(frozen=True)
 class Box:
@@ -150,8 +98,7 @@ def kit_limits() -> Limits:
     return Limits(rule("LU.a"), rule("LU.b"))
 
 
-# --------------------------------------------------------------------------------------------------
-# Results
+# results
 
 @dataclass(frozen=True)
 class Point:
@@ -212,8 +159,7 @@ class Pitch:
     beyond: Reach                     # at D + one site: some point out of reach
 
 
-# --------------------------------------------------------------------------------------------------
-# The distance field
+# distance field
 
 @dataclass
 class _Group:
@@ -323,8 +269,7 @@ def _maximise(regions: list[_Region], decide: bool = False) -> tuple[float, tupl
     return best_ex, best_at, upper
 
 
-# --------------------------------------------------------------------------------------------------
-# Scenes: tap instances (row, left edge, label) and the stretch of row whose points are judged
+# scenes: tap instances and the stretch of row judged
 
 ROWS = range(-2, 4)        # rows around the judged rows 0 (R0) and 1 (MX)
 
@@ -431,8 +376,7 @@ def _island_points(lib: Library, limits: Limits) -> list[Point]:
     return points
 
 
-# --------------------------------------------------------------------------------------------------
-# The pure functions
+# reach and pitch
 
 def reach(lib: Library, d: float, limits: Limits | None = None, endcaps: bool = True,
           decide: bool = False) -> Reach:
@@ -480,8 +424,7 @@ def pitch(lib: Library, limits: Limits | None = None, endcaps: bool = True) -> P
     raise VolgaError(f"no tap distance reaches every point; at {n_min * s:.2f} um: {worst.describe()}")
 
 
-# --------------------------------------------------------------------------------------------------
-# Synthetic cases (JSON) and the built GDS
+# synthetic cases and the built GDS
 
 def _boxes(raw, where: str) -> tuple[Box, ...]:
     if not isinstance(raw, list):

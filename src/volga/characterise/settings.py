@@ -3,18 +3,23 @@ from __future__ import annotations
 from dataclasses import asdict, dataclass
 from importlib.metadata import version
 
+from ..errors import VolgaError
+
 # bump when a change to the characteriser moves its figures: the cache keys on it
-REVISION = 1
+REVISION = 2
 VERSION = f"volga {version('volga')}, characteriser {REVISION}"
 
 
 @dataclass(frozen=True)
 class Settings:
-    """Grids in ns and pF. The slews and the drive-1 loads are points of the kit's own tables (its
-    inverter and flip-flop comparison points, 0.0186 ns into 0.3 pF at drive 1 and 0.36 pF at drive 2,
-    among them); loads past the first scale with the cell's drive, as the kit's do."""
-    slews: tuple[float, ...] = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
-    loads: tuple[float, ...] = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+    """Grids in ns and pF. The slews and loads hold every point of the kit's own 7 x 7 tables, among them
+    its inverter and flip-flop comparison points (0.0186 ns into 0.3 pF at drive 1 and 0.36 pF at drive 2).
+    The slew 0.0576 ns and the loads 0.003, 0.006 and 0.0117 pF are added because an inverter's delay
+    and slew bend sharply at light load, where the kit's first intervals are too wide to keep a point
+    between them within 5% of ngspice. Loads past the first scale with the cell's drive, as the kit's
+    do."""
+    slews: tuple[float, ...] = (0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+    loads: tuple[float, ...] = (0.001, 0.003, 0.006, 0.0117, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
     constraint_slews: tuple[float, ...] = (0.0186, 0.3294, 1.263)
     delay_threshold: float = 0.5
     slew_lower: float = 0.2
@@ -27,6 +32,15 @@ class Settings:
     max_step_ps: float = 20.0
     options: str = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
     version: str = VERSION
+
+    def __post_init__(self):
+        for name in ("slews", "loads", "constraint_slews"):
+            index = getattr(self, name)
+            if not index or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
+                raise VolgaError(f"settings: {name} {index} must be positive and strictly increasing")
+        if missing := [slew for slew in self.constraint_slews if slew not in self.slews]:
+            raise VolgaError(f"settings: constraint slew {missing[0]} ns is no point of slews, whose delays the "
+                             "constraint searches take as their early-data clock-to-Q")
 
     def cell_loads(self, drive: int) -> tuple[float, ...]:
         return (self.loads[0],) + tuple(round(load * drive, 6) for load in self.loads[1:])

@@ -1,8 +1,3 @@
-"""A cell under construction: a klayout.db cell with boxes in um on the kit's named layers.
-
-Steps in every cell's layout.py, in this order (as OpenRAM's modules do): place device columns, route,
-pins, boundary. Pins are recorded here so that the LEF and the labels come from the same shapes.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -32,6 +27,8 @@ class Pin:
     abutment: bool = False
 
 
+# a cell under construction, in um on the kit's named layers; its pins are kept here so that the LEF and
+# the labels come from the same shapes
 @dataclass
 class Canvas:
     name: str

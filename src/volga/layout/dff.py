@@ -9,12 +9,12 @@ from ..spicenet import Subckt
 from . import template as T
 from .canvas import Canvas
 from .devices import Chain, chain, node_metal, poly_contact
-from .route import via1
+from .route import track_x, via1
 from .rules import DBU_UM, rule, snap, snap_up
 
 Box = tuple[float, float, float, float]
 
-FIRST_NODE = 0.63      # CLK and D landings between the Metal2 bars of the clock chain
+FIRST_NODE = 0.39      # at the side margin, with the CLK and D landings between the clock chain's Metal2 bars
 NODES = 15
 
 # devices of each strip in order, as (PMOS, NMOS) pairs of the schematic
@@ -103,7 +103,7 @@ class Core:
     def landing(self, track: int, line: int) -> Box:
         """Metal1 that holds a Via1 pad where Metal2 track `track` meets Metal1 track line `line`; the
         Via1's Metal2 pad, along the track, keeps M2.b from the Metal2 drawn so far."""
-        xt, yt = T.m2_track(track), T.m1_track(line)
+        xt, yt = track_x(track), T.m1_track(line)
         half_x, half_y = M2_SIDE + rule("M2.b"), rule("V1.a") / 2 + rule("M2.c1") + rule("M2.b")
         room = db.Box(*(round(v / DBU_UM) for v in (xt - half_x, yt - half_y, xt + half_x, yt + half_y)))
         if not (self.canvas.metal_shapes("Metal2") & db.Region(room)).is_empty():

@@ -1,9 +1,6 @@
-"""LEF abstracts of one cell (geometry only) and of the site, written from the drawn shapes.
-
-Pins come from the Canvas's pin list; every other shape on Metal1 and Metal2 becomes OBS, so that all
-metal is under a PIN or an OBS. Views (Liberty figures, antenna data) are added by `volga views` later.
-"""
 from __future__ import annotations
+
+import re
 
 import klayout.db as db
 
@@ -12,6 +9,9 @@ from .canvas import Canvas
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 METALS = ("Metal1", "Metal2")
+
+# the tap and the fillers name their subclass, because OpenROAD counts a plain CORE macro as logic
+CLASSES = ((re.compile(r"vo_tap"), "CORE WELLTAP"), (re.compile(r"vo_fill_\d+"), "CORE SPACER"))
 
 
 def _um(v: int) -> str:
@@ -32,8 +32,20 @@ def site_lef() -> str:
             f"  SIZE {T.SITE_W:.3f} BY {T.HEIGHT:.3f} ;\nEND {T.SITE}\n\nEND LIBRARY\n")
 
 
+def class_of(cell: str) -> str:
+    for pattern, name in CLASSES:
+        if pattern.fullmatch(cell):
+            return name
+    return "CORE"
+
+
 def cell_lef(canvas: Canvas, macro_class: str = "CORE", order: list[str] | None = None) -> str:
-    """The LEF MACRO of a drawn cell; pins in `order` (the netlist's port order, which lvs reads)."""
+    """The LEF MACRO of a drawn cell; pins in `order` (the netlist's port order, which lvs reads).
+    Pins come from the canvas's pin list and every other shape on Metal1 and Metal2 becomes OBS, so
+    that all metal is under a PIN or an OBS."""
+    # plain CORE, the default, gives way to the tap's and the fillers' subclass
+    if macro_class == "CORE":
+        macro_class = class_of(canvas.name)
     out = [HEADER, "", f"MACRO {canvas.name}", f"  CLASS {macro_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {canvas.name} 0 0 ;", f"  SIZE {canvas.width:.3f} BY {canvas.height:.3f} ;",
            "  SYMMETRY X Y ;", f"  SITE {T.SITE} ;"]

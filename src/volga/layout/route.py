@@ -1,20 +1,19 @@
-"""Via1 and Metal2 helpers, and the size of a device before it is placed.
-
-A Via1 is a V1.a square with Metal1 around it by V1.c on two opposite sides and V1.c1 (the end cap)
-on the other two, and Metal2 around it by M2.c and M2.c1 ("SG13G2 Layout Rules", sections 5.19 Via1
-and 5.17 Metaln). `ends` names the axis along which each metal runs on past the via (its line ends):
-a Metal1 column that comes down to a via has its ends along y; a Metal2 strip that runs across the
-cell has its ends along x.
-"""
 from __future__ import annotations
 
 import klayout.db as db
 
+from . import template as T
 from .canvas import Canvas
 from .devices import place_mos
 from .rules import DBU_UM, rule, snap
 
 Box = tuple[float, float, float, float]
+
+
+def track_x(k: int) -> float:
+    # the router's Metal2 tracks: the kit's track grid starts at x = 0, so with cells on whole sites
+    # track k lies k pitches from the cell's left edge and tracks 0 and SITES fall on its edges
+    return snap(k * T.M2_PITCH)
 
 
 def _pad(xc: float, yc: float, half: float, side: float, end: float, ends: str) -> Box:
@@ -23,7 +22,8 @@ def _pad(xc: float, yc: float, half: float, side: float, end: float, ends: str) 
 
 
 def via1(canvas: Canvas, xc: float, yc: float, m1_ends: str = "y", m2_ends: str = "x") -> tuple[Box, Box]:
-    """Via1 centred on (xc, yc) with its Metal1 and Metal2 pads; returns (Metal1 box, Metal2 box)."""
+    # each metal's end caps (V1.c1, M2.c1) lie along the axis it runs on past the via: a Metal1
+    # column that comes down to the via has its ends along y, a Metal2 strip across the cell along x
     if m1_ends not in ("x", "y") or m2_ends not in ("x", "y"):
         raise ValueError(f"ends must be 'x' or 'y', not {m1_ends!r}, {m2_ends!r}")
     half = rule("V1.a") / 2

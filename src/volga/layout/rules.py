@@ -1,10 +1,3 @@
-"""The kit's layout rule values and layer numbers, read from the kit's own tables, never retyped.
-
-Rule values come from `techParams` of sg13g2_tech.json beside the kit's KLayout PCell library; layer
-numbers from the kit's KLayout layer properties (sg13g2.lyp). Each rule is named as in "SG13G2 Layout
-Rules" (Rev. 0.4), whose sections are listed in SECTIONS. Metal2 to Metal5 share the table's Mn_*
-entries (section 5.17, "Metaln"), so M2.b is read as Mn_b.
-"""
 from __future__ import annotations
 
 import json
@@ -17,14 +10,15 @@ from ..kit import KIT, kit_file
 GRID_UM = 0.005  # "SG13G2 Layout Rules", section 3.1 (grid): all geometry on the 5 nm grid
 DBU_UM = 0.001
 
-# Section of "SG13G2 Layout Rules" for each rule family (the kit's DRC deck files carry the same numbers).
+# Rules are named as in "SG13G2 Layout Rules" (Rev. 0.4) and read from `techParams` of the kit's
+# sg13g2_tech.json; the section of each rule family (the kit's DRC deck files carry the same numbers):
 SECTIONS = {
     "NW": "5.1 NWell", "Act": "5.5 Activ", "TGO": "5.7 ThickGateOx", "Gat": "5.8 GatPoly",
     "pSD": "5.10 pSD", "Cnt": "5.14 Cont", "M1": "5.16 Metal1", "M2": "5.17 Metaln",
     "Mn": "5.17 Metaln", "V1": "5.19 Via1", "LU": "7.2 Latch-up",
 }
 
-# Rules that the table names differently: the document's name -> the table's key.
+# Rules that the table names differently: Metal2 to Metal5 share its Mn_* entries (section 5.17).
 ALIASES = {"M2.a": "Mn_a", "M2.b": "Mn_b", "M2.c": "Mn_c", "M2.c1": "Mn_c1", "M2.d": "Mn_d"}
 
 

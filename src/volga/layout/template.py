@@ -29,7 +29,6 @@ M2_PITCH = lef_pitch("Metal2")             # 0.48, vertical
 HEIGHT = snap(TRACKS * M1_PITCH)           # 5.04
 SITE_W = M2_PITCH                          # 0.48
 SITE = "vo_site"
-M2_X_OFFSET = snap(SITE_W / 2)             # Metal2 tracks half a site in, none on a cell edge
 
 RAIL_W = SITE_W                            # Metal1 rails, 0.48 wide, centred on y = 0 and y = HEIGHT
 NWELL_Y = snap(HEIGHT / 2)                 # 2.52: NWell and pSD band edge
@@ -75,10 +74,6 @@ TGO_EDGE = snap_up(rule("TGO.e") / 2)                # 0.43
 
 def m1_track(k: int) -> float:
     return snap(k * M1_PITCH)
-
-
-def m2_track(k: int) -> float:
-    return snap(M2_X_OFFSET + k * SITE_W)
 
 
 def width(sites: int) -> float:

@@ -1,0 +1,28 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO vo_probe
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 5.040 ;
+  SITE vo_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 2.000 0.585 2.500 ;
+    END
+  END A
+  PIN B
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.790 0.000 1.000 5.040 ;
+    END
+  END B
+END vo_probe
+
+END LIBRARY

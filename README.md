@@ -16,6 +16,11 @@ characterised with our own ngspice runs, and judged by `signoff`.
   means that the specification changed. It is then copied again with
   `rsync -rl --exclude pending ../shared/lock/ .`, and each new row that has no bench yet is listed
   on signoff/pending.
+  There are two configurations. signoff/volga.toml (kind cells) judges the drawn cells, their
+  views at the grid points of each table, the spec benches and the faults. signoff/volga_models.toml
+  (kind models) judges the same Liberty against the same extracted netlists, between grid points
+  too. In signoff/pending, rows named `volga:CHECK:ITEM` are items that a run reports failing, and
+  rows named `plan:...` stand for parts of the plan that are not built yet, in the order of work.
 - xschem (netlists from the schematics, batch mode with the kit's xschemrc).
 - KLayout, and its Python module `klayout` (`klayout.db` draws and reads the cells; pip installs it).
 - Magic and Netgen (signoff's extraction and LVS), ngspice (simulation).
@@ -26,15 +31,18 @@ characterised with our own ngspice runs, and judged by `signoff`.
 
 On a fresh machine, from the repository's root:
 
-    make         # sets up and runs the main job: builds every cell, then signoff run signoff/volga.toml
+    make         # sets up and runs the main job: builds and characterises every cell, then signs off
     make test    # the tests (pytest)
 
 `make` installs what is missing first: unless a `volga` on PATH comes from this checkout, it makes
 `.venv/` and installs the package there with `pip install -e '.[test]'`. It then runs
-`volga netlist CELL` and `volga build CELL` for every cell and `signoff run signoff/volga.toml -j N`
-(N from `nproc`, or `make JOBS=N`), printing each stage's time, and fails on `SIGNOFF FAIL` or
-`SIGNOFF ERROR`. `make clean` removes `build/`. `.ci/run` does the same from a clean clone: it
-installs what it uses, then runs these two commands.
+`volga netlist CELL` and `volga build CELL` for every cell, `volga views`, and `signoff run -j N`
+(N from `nproc`, or `make JOBS=N`) on both sign-off configurations, printing each stage's time. It
+fails when either configuration ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make clean` removes
+`build/`. `.ci/run` does the same from a clean clone: it installs what it uses, then runs these two
+commands. Some tests read what `make` built, so `make test` follows `make`. A failing test listed in
+tests/misses.txt, with its reason, is printed under "listed misses" and does not fail the run; a
+listed test that passes does, so that the list is kept current.
 
 The `volga` command: `volga netlist CELL`, `volga build CELL [--fingers N]`, `volga check CELL`
 (signoff's extraction, DRC, LVS, LEF and originality checks for one cell), `volga pitch` (the
@@ -44,7 +52,8 @@ tap pitch that LU.a and LU.b allow, from the built cells), `volga views [CELL ..
 ## Views
 
 `volga views` (run by `make`) characterises every cell of signoff/volga.toml with ngspice on the
-netlists that `signoff extract` writes, at both corners, and writes build/views/lib/volga_CORNER.lib,
+netlists that `signoff extract` writes, at the three corners of the specification
+(typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C), and writes build/views/lib/volga_CORNER.lib,
 build/views/verilog/volga.v and the library LEF build/views/lef/volga.lef. A cache under
 build/views/cache/, keyed by each extracted netlist and the settings, re-characterises only the cells
 that changed. `make views-commit` copies the views into lib/, lef/ and verilog/, and signoff's
@@ -70,7 +79,7 @@ and `--bias VGND=open`.
 | vo_fill_1 | row fill | 1 | 2.42 |
 | vo_fsw_8 | 8-finger footer with Parker, VGND to VSS | 27 | 65.32 |
 | vo_dff_1 | rising-edge D flip-flop, on VSS | 17 | 41.13 |
-| vo_dfftm_1 | tri-mode retention D flip-flop: vo_dff_1's core on VGND, its own footer and Parker | 20 | 48.38 |
+| vo_dfftm_1 | tri-mode retention D flip-flop: vo_dff_1's core on VGND, its own footer and Parker | 21 | 50.80 |
 
 The rest of the first release, and every other open item, stands on signoff/pending.
 
@@ -79,11 +88,13 @@ The rest of the first release, and every other open item, stands on signoff/pend
     cells/CELL/       schematic (CELL.sch, source of truth), symbol, layout.py, record.md
     src/volga/        the tool: cli.py (argument parsing), one module per command, layout/ (kit
                       rules, the row template, devices, LEF), tappitch.py
-    signoff/          volga.toml, the locked volga.limits.toml, pending
+    signoff/          volga.toml (kind cells), volga_models.toml (kind models), the locked
+                      volga.limits.toml, pending
     benches/          SPICE benches and their Python drivers, run by signoff
-    tests/            pytest; tests/cases holds the project's own inputs
-    doc/              short reports (switch bench, second review, kit comparison) and
-                      design_review.rst, the review table
+    tests/            pytest; tests/cases holds the project's own inputs, tests/misses.txt the
+                      failing cases that are kept in
+    doc/              short reports (switch bench, second review, kit comparison, tap pitch,
+                      characterisation, stage times) and design_review.rst, the review table
     lib/ lef/ verilog/  the committed views, written by `make views-commit`
     build/            everything made (netlists, GDS, LEF, sign-off reports); never committed
     .ci/run           CI: installs, then make and make test

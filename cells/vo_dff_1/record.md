@@ -77,11 +77,13 @@ y 0    ============================== VSS ==============================
 
 | pin | layer | landing (Metal2 track, Metal1 track) |
 |---|---|---|
-| CLK | Metal1 | x = 1.20, y = 2.10 |
-| D | Metal1 | x = 2.16, y = 2.10 |
-| Q | Metal1, the Q column through the channel | x = 7.92, y = 2.10 |
+| CLK | Metal1 | x = 0.96, y = 2.10 |
+| D | Metal1 | x = 1.92, y = 2.10 |
+| Q | Metal1, the Q column through the channel | x = 7.68, y = 2.10 |
 
-Each landing lies between the Metal2 bars, with room for a Via1 and its Metal2 pad at M2.b.
+Each landing lies on a Metal2 track of the router's grid (x = 0.48 k from the cell's left edge,
+tracks 2, 4 and 16) between the Metal2 bars, with room for a Via1 and its Metal2 pad at M2.b.
+tests/test_pin_access.py finds that access in the cell's LEF.
 
 ## For vo_dfftm_1
 
@@ -89,7 +91,7 @@ vo_dfftm_1 takes these devices in these places. Its five NMOS source columns (VS
 strips) stop short of the VSS rail and drop a Via1 onto the VGND strip at y = 0.84. The tests in
 tests/test_vgnd_footprint.py hold that each of these columns has room for that via and that this cell
 keeps Metal2 and Via1 off the strip's footprint. Right of the output inverter's Q node lies only the Q
-landing (its Metal1 reaches x = 8.065), so the footer and the Parker of vo_dfftm_1 are appended
+landing (its Metal1 reaches x = 7.825), so the footer and the Parker of vo_dfftm_1 are appended
 there, and the N-side Via1 pads already keep M2.b from the strip. The core of both cells is drawn by
 one function (src/volga/layout/dff.py), so that the places of the devices cannot drift apart.
 

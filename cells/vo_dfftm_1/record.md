@@ -114,7 +114,7 @@ VGND with vo_fsw_8, whose footer adds 16 um, and the sizing rule of Volga archit
 
 ## Layout
 
-20 sites, 9.60 x 5.04 um = 48.38 um2, 1.18 times vo_dff_1 (17 sites, 41.13 um2). The core is drawn
+21 sites, 10.08 x 5.04 um = 50.80 um2, 1.24 times vo_dff_1 (17 sites, 41.13 um2). The core is drawn
 by the same function as vo_dff_1 (src/volga/layout/dff.py): every node and device in the same place,
 the same channel levels and the same CLK, D and Q landings. Its five NMOS source columns (the VSS
 nodes of vo_dff_1) stop short of the rail and drop a Via1 onto the VGND strip.
@@ -124,27 +124,38 @@ The footer and the Parker share one split-gate column right of the Q landing, be
 
 | node | x (um) | N side | P side |
 |---|---|---|---|
-| VGND | 8.33 | MF drain, Via1 onto the strip | MPK source, Metal2 bar down into the strip |
-| VSS | 8.84 | MF source, Metal1 down to the rail | MPK drain, Metal2 bar over the channel to the N side's Via1 |
+| VGND | 8.09 | MF drain, Via1 onto the strip | MPK source, Metal2 bar down into the strip |
+| VSS | 8.60 | MF source, Metal1 down to the rail | MPK drain, Metal2 bar over the channel to the N side's Via1 |
 
 The VGND node stands 0.56 um right of the Q node, not one pitch, so that its bar and column keep
 M2.b and M1.b from the Via1 pad and the Metal1 of the Q landing. MF's Activ runs from y = 0.40 to
 2.20, under the N+ band's top (NW.d below the NWell edge); MPK hangs from y = 4.64. PARK takes its
 contact on channel level T1 and SLEEP on T3, the lowest level that keeps Cnt.e from MF's Activ.
 
+Metal2 tracks lie on the router's grid, x = 0.48 k from the left edge (the kit's tracks.info starts
+the grid at 0), and every landing holds a Via1 with its Metal1 caps inside the pin.
+
 | pin | layer | landing (Metal2 track, Metal1 track line) |
 |---|---|---|
-| CLK, D, Q | Metal1 | as vo_dff_1 |
-| SLEEP | Metal1 | track 19 (x = 9.36), line 6 (y = 2.52) |
-| PARK | Metal1 | track 19 (x = 9.36), line 8 (y = 3.36) |
+| CLK, D, Q | Metal1 | as vo_dff_1: tracks 2, 4 and 16 (x = 0.96, 1.92, 7.68), line 5 (y = 2.10) |
+| SLEEP | Metal1 | track 19 (x = 9.12), line 6 (y = 2.52) |
+| PARK | Metal1 | track 20 (x = 9.60), line 8 (y = 3.36) |
 | VGND | Metal2 | the strip, y = 0.69 to 0.99, full width |
 
-SLEEP and PARK share Metal2 track 19, the one free track right of the switch column, so a router
-reaches one of them from above and the other from below, or from Metal3. Their Metal1 ends 0.095 um
-from the right edge; the abutment check passed with it in the CI run named
-under Retention.
+SLEEP and PARK each have a Metal2 track of their own. The switch column's Metal2 bars close tracks
+17 and 18, and track 19 is the only one between the bars and the edge of a 20-site cell, so the cell
+takes a 21st site for track 20. PARK's Metal1 runs on under track 19 to track 20 and ends 0.335 um
+from the right edge. On each pin's track a Metal2 wire keeps M2.b from the Via1 up to the top edge
+and down to 0.21 um above the VGND strip, which closes every track at the bottom of the row.
+tests/test_pin_access.py checks this on the built LEF. Its failing case is the 20-site LEF, whose
+pins shared one landing at x = 9.36, between the router's tracks 19 and 20, with track 19 0.08 um
+from the VSS node's bar.
 
 ## Retention
+
+The figures in this section were taken on the 20-site layout, before the core moved 0.24 um left
+onto the router's Metal2 grid and SLEEP and PARK took a track each. The 21-site cell has the same
+devices and nets and has not been run through these benches yet.
 
 The benches retention_tm and retention_tm_droop ("Volga architecture", section 11) on the cell as
 signoff's Magic extracts it, from `HOME=$(mktemp -d) bash .ci/run` on a clean clone of main at

@@ -169,8 +169,10 @@ from the top strip and from the VDD NWell of the right neighbour.
   route.via1); one poly contact on each footer gate, joined by the SLEEP bar. The Parker's drain to
   VSS, its source and the ntap each by Via1 to VGND.
 - Pins: VGND on Metal2, full width, y 0.69 to 0.99 (VGND_LO, VGND_HI), USE GROUND, INOUT, ABUTMENT.
-  SLEEP: Metal1 bar on track y = 3.36 over the footer's gate contacts (x 5.755 to 11.825). PARK:
-  Metal1 bar on track y = 2.52 from Metal2 track x = 0.72 to the Parker's gate contact. VDD and VSS:
+  SLEEP: Metal1 bar over the footer's gate contacts (x 5.755 to 11.825, y 3.28 to 3.49). PARK:
+  Metal1 bar (y 2.44 to 2.65) from x = 0.335, over Metal2 track 1 (x = 0.48), to the Parker's gate
+  contact. Both bars are as tall as a Via1's Metal1 pad, so that a Via1 fits on every Metal2 track
+  they cross (tests/test_pin_access.py). VDD and VSS:
   canvas.rails().
 
 ## Sign-off

@@ -35,19 +35,20 @@ for the A pin column.
              | S col  |gate|  D col (Y)     |
              |  MP0 sg13_lv_pmos            |  P+ from P_BOT_LV
     y 2.52 - - - - - - | - - -  +------+ - - - NWell - -
-            [A] poly --+        |  Y   |   A on Metal1 at (0.24, 2.52)
-                       |        +------+   Y on Metal1 at (1.20, 2.52)
+            [A] poly --+        |  Y   |   A on Metal1 over (0.48, 2.52)
+                       |        +------+   Y on Metal1 at (0.96, 2.52)
              |  MN0 sg13_lv_nmos            |  N+ below N_TOP_LV
     y 0    ===================== VSS =====================
              x: 0   A   S  G  D  Y  1.44
 ```
 
-Each pin covers the Metal1 track line y = 2.52 and a Metal2 track.
+Each pin covers the Metal1 track line y = 2.52 and a Metal2 track of the router's grid (x = 0.48 k
+from the cell's left edge), with room for a Via1 inside it (tests/test_pin_access.py).
 
 | pin | layer | over | Metal2 track |
 |---|---|---|---|
-| A | Metal1 | the poly contact, with M1.c1 end caps | x = 0.24 |
-| Y | Metal1 | the drain column, with a pad on the track line | x = 1.20 |
+| A | Metal1 | the poly contact at x = 0.24, reaching over the track | x = 0.48 |
+| Y | Metal1 | the drain column, with a pad on the track line | x = 0.96 |
 
 ## Against the kit cell
 
