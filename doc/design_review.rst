@@ -95,7 +95,7 @@ not built yet.
      - Views are written to build/views/, where sign-off reads them, and ``[[rebuilt]]`` compares
        the committed copies with them. ``make views-commit`` copies them outside CI.
      - The three ``[[rebuilt]]`` entries of signoff/volga.toml (lib/*.lib, lef/volga.lef,
-       verilog/volga.v against build/views/) passed 4 of 4 items in the CI run below.
+       verilog/volga.v against build/views/) passed 5 of 5 items in the CI run below.
        ``python -m volga.views.commit`` refuses to run where CI is set (tests/test_views.py).
    * - R8
      - A footer resized to 6 fingers and built as vo_fsw_8 either keeps 6 fingers under that name or
@@ -113,9 +113,9 @@ not built yet.
      - medium
      - Constraints on 3 x 3 grids, with searches seeded from the neighbouring point and stopped at
        1 ps, one ngspice process a grid point and a stated maximum step in every deck.
-     - ``volga views``: 90 ngspice runs and 234 CPU-seconds for vo_dff_1 at both corners, and the
-       whole views stage in 280 s on 2 cores (doc/stage_times.md). Liberty and arcs passed for every
-       cell in the CI run below.
+     - ``volga views``: 90 ngspice runs and 234 CPU-seconds for vo_dff_1 at two corners (commit
+       738e3dc), and the whole views stage, three corners and 108 constraint points, in 630 s on 2
+       cores (doc/stage_times.md). Liberty and arcs passed for every cell in the CI run below.
    * - R10
      - The sizing search had 324 candidates, 1.4 to 4 hours on 2 cores.
      - medium
@@ -148,7 +148,7 @@ not built yet.
      - medium
      - ``volga netlist`` makes HOME/.xschem first and passes ``--tcl 'set undo_type memory'``.
      - tests/test_commands.py (``test_parallel_netlists_in_an_empty_home``, and the ``project``
-       fixture, which gives every command test an empty HOME). The CI run below netlisted all five
+       fixture, which gives every command test an empty HOME). The CI run below netlisted all six
        cells with an empty HOME.
    * - R15
      - Domino gates fed by registers on the same clock evaluate the old data and hold the wrong Y
@@ -189,7 +189,7 @@ not built yet.
        there until Q is read.
      - The bench retention_tm sets D to the complement after the writing edge, and its post script
        refuses a value that Q did not hold before park (tests/test_retention_bench.py). Rows
-       retention_tm_0 and retention_tm_1 passed at both corners in the CI run below.
+       retention_tm_0 and retention_tm_1 passed at all three corners in the CI run below.
    * - R19
      - Ranking the Parkers that retain by leakage picks the one that leaves the least voltage across
        the latch.
@@ -197,7 +197,7 @@ not built yet.
      - The locked rows retention_tm_sleep (VGND at the end of the sleep leg at most 60% of vdd) and
        retention_tm_droop (both values kept with vdd at 80% in the sleep leg, 30 mismatch samples).
        The Parker search keeps only candidates that pass them.
-     - Rows retention_tm_sleep (22.0% typ, 26.1% slow) and retention_tm_droop (30 of 30 samples)
+     - Rows retention_tm_sleep (22.0% typ, 26.1% slow, 21.7% fast) and retention_tm_droop (30 of 30 samples)
        passed in the CI run below, with the hold SNM printed beside them (stretch row
        hold_snm_sleep). The Parker search comes with ``volga size`` (step 6). Pending
        ``plan:review:R19_R26_parker_margin``.
@@ -231,8 +231,9 @@ not built yet.
      - medium
      - 10 minutes of the hour are held back. The rise and fall searches of a grid point share one
        deck, and the delay-table point is reused as the early-data reference.
-     - doc/stage_times.md: the whole CI run took 7.3 minutes on 2 cores and 2.7 on 8, every stage
-       within its share. The two flip-flops' constraints took about 6 CPU-minutes.
+     - doc/stage_times.md: the whole CI run took 14.3 minutes on 2 cores and 4.8 on 8, every stage
+       within its share. The two flip-flops' constraints at three corners took about 11
+       CPU-minutes.
    * - R24
      - ORFS's floorplan removed an inputs-only vo_fsw_8 as dead logic, with its VGND, so the block
        had no shared switch.
@@ -264,7 +265,12 @@ not built yet.
      - high
      - fast_1p32V_m40C (ff, 1.32 V, -40 C) is a locked corner. Every cell is characterised there
        and every spec row runs there.
-     - FAST_CORNER_RUN
+     - The third corner of signoff/volga.limits.toml and of both sign-off configurations. In the CI
+       run below every drawn cell was characterised at fast_1p32V_m40C and judged there by the
+       logic, liberty and arcs checks of signoff/volga.toml and signoff/volga_models.toml, and
+       every spec row with a bench ran there and was met: VGND in sleep at 21.7% of vdd
+       (retention_tm_sleep) and 37.4% (fsw_sleep), both stored values kept. The hold bounds of ECLK
+       are judged by the block's own sign-off (step 7). Pending ``plan:block:sr8_signoff``.
    * - R28
      - tapcell without end caps put the first tap of each row one pitch in from its start, and the
        kit's deck reported LU.a 9 and LU.b 4 on the routed probe.
@@ -284,13 +290,18 @@ not built yet.
        ``plan:review:R29_vgnd_rail``.
 
 The CI run named in the table is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of main at
-commit 738e3dc, 2026-12-22, with the lock beside the clone, on 8 cores. It ran ``make`` (netlist and
+commit 2959cf9, 2026-12-23, with the lock beside the clone, on 8 cores. It ran ``make`` (netlist and
 build of vo_inv_2, vo_tap, vo_fill_1, vo_fsw_8, vo_dff_1 and vo_dfftm_1, extraction of the two kit
-cells, ``volga views``, then ``signoff run signoff/volga.toml -j 8``) and ``make test``, in 160 s.
-Sign-off ended SIGNOFF OPEN. The lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
-arcs, rebuilt and faults checks passed. The fault parker_gate_to_drain was caught by lvs:vo_fsw_8
-and dfftm_sleep_park_swap by spec:retention_tm_park. In spec, fsw_active, fsw_sleep and the five
-retention rows passed at both corners (retention_tm_droop in 30 of 30 samples at the typical
-corner), and sizing_sr8 stands on pending. The goals check had nothing to judge. The tests passed
-(217). The retention figures of R1, R2 and R18 to R20 were the same in this run as in the run at
-commit e587805 that the record of vo_dfftm_1 names.
+cells, ``volga views`` at three corners, then ``signoff run`` on signoff/volga.toml and
+signoff/volga_models.toml with ``-j 8``) and ``make test``, in 289 s. signoff/volga.toml ended
+SIGNOFF OPEN. The lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and
+faults checks passed. The fault parker_gate_to_drain was caught by lvs:vo_fsw_8 and
+dfftm_sleep_park_swap by spec:retention_tm_park (VGND in park at 85.3% to 87.2% of vdd over the
+three corners). In spec, fsw_active, fsw_sleep and the five retention rows passed at all three
+corners (retention_tm_droop in 30 of 30 samples at the typical corner). The rows of the parts not
+built yet (sizing_sr8, the three retention_sr8 rows, dand4_charge_share, dand4_keeper and
+iso_clamp) stand on pending, and routed is open until the block exists. The goals check had nothing
+to judge. signoff/volga_models.toml ended SIGNOFF PASS. The tests gave 280 passed and 2 listed misses
+(tests/misses.txt). The retention figures of R1, R2 and R18 to R20 at the typical and slow corners
+were the same in this run as in the run at commit e587805 that the record of vo_dfftm_1 names, on
+the 21-site cell.

@@ -119,7 +119,10 @@ of its own, where vo_dff_1 hangs its slave feedback on sb beside the output stag
 The Liberty of the library (lib/volga_CORNER.lib, written by `volga views` and equal to the one
 rebuilt in the CI run at commit 738e3dc) gives, at the kit's own grid point for sg13g2_dfrbpq_1
 (0.0186 ns on CLK, 0.3 pF), CLK->Q of 975.6 ps (Q rising) and 821.6 ps (Q falling) at
-typ_1p20V_25C, against the kit Liberty's 987.3 and 820.0 ps. At the middle constraint point (0.3294
+typ_1p20V_25C, against the kit Liberty's 987.3 and 820.0 ps. The Liberty committed at commit 2959cf9
+(8 slews by 10 loads, three corners, equal to the one rebuilt in the CI run at that commit) gives the
+same two figures at typ_1p20V_25C, 1531.4 and 1360.1 ps at slow_1p08V_125C (kit 1541.6 and
+1350.1 ps), and 623.9 and 548.4 ps at fast_1p32V_m40C (kit 635.0 and 552.1 ps). At the middle constraint point (0.3294
 ns on D and on CLK), setup is 117.8 ps (D rising) and 52.7 ps (D falling) and hold -68.4 and 9.2 ps at
 typ_1p20V_25C; at slow_1p08V_125C, 173.8 and 76.3 ps, and -87.4 and 16.2 ps. Each constraint point
 keeps CLK->Q within 10% of its value with early data ("Cases of the second review", section "R16").

@@ -153,29 +153,30 @@ from the VSS node's bar.
 
 ## Retention
 
-The figures in this section were taken on the 20-site layout, before the core moved 0.24 um left
-onto the router's Metal2 grid and SLEEP and PARK took a track each. The 21-site cell has the same
-devices and nets and has not been run through these benches yet.
+The benches retention_tm and retention_tm_droop ("Volga architecture", section 11) on the 21-site
+cell as signoff's Magic extracts it, from `HOME=$(mktemp -d) bash .ci/run` on a clean clone of main
+at commit 2959cf9, 2026-12-23, on 8 cores (`signoff run signoff/volga.toml -j 8`):
 
-The benches retention_tm and retention_tm_droop ("Volga architecture", section 11) on the cell as
-signoff's Magic extracts it, from `HOME=$(mktemp -d) bash .ci/run` on a clean clone of main at
-commit e587805, 2026-12-22 (`signoff run signoff/volga.toml -j 8`, which took 40.6 s, the spec
-check 37 s of it):
+| figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | limit (locked rows) |
+|---|---|---|---|---|
+| kept0, kept1 | 1, 1 | 1, 1 | 1, 1 | at least 1 |
+| vgnd_park_pct | 2.5e-5 | 1.5e-4 | 2.3e-5 | at most 4 |
+| vgnd_sleep_pct | 22.01 | 26.12 | 21.71 | at most 60 |
+| VGND at the end of each park leg, stored 0 / 1 | 0.15 / 0.14 uV | 1.42 / 1.20 uV | 0.21 / 0.20 uV | |
+| VGND at the end of the sleep leg, stored 0 / 1 | 264.1 / 261.3 mV | 282.1 / 274.3 mV | 286.5 / 285.9 mV | |
+| retention_tm_droop: samples that kept both values | 30 of 30 | 30 of 30 | 30 of 30 | every sample |
+| VGND at the floor of the droop (vdd at 80%), over the samples | 206 to 247 mV | 225 to 265 mV | 221 to 255 mV | |
 
-| figure | typ_1p20V_25C | slow_1p08V_125C | limit (locked rows) |
-|---|---|---|---|
-| kept0, kept1 | 1, 1 | 1, 1 | at least 1 |
-| vgnd_park_pct | 2.5e-5 | 1.5e-4 | at most 4 |
-| vgnd_sleep_pct | 22.01 | 26.12 | at most 60 |
-| VGND at the end of the first park leg, stored 0 / 1 | 0.15 / 0.14 uV | 1.42 / 1.20 uV | |
-| VGND at the end of the sleep leg, stored 0 / 1 | 264.1 / 261.3 mV | 282.1 / 274.3 mV | |
-| VGND at the end of the second park leg, stored 0 / 1 | 0.15 / 0.14 uV | 1.42 / 1.20 uV | |
-| retention_tm_droop: samples that kept both values | 30 of 30 | 30 of 30 | every sample |
-| VGND at the floor of the droop (vdd at 80%), over the samples | 209 to 247 mV | 228 to 267 mV | |
+The park and sleep figures at the typical and slow corners equal those of the 20-site cell in the
+run at commit e587805 (2026-12-22) to the digits given. Moving the core 0.24 um onto the router's
+Metal2 grid and giving SLEEP and PARK a track each changed no device and no net. The droop floor
+over the 30 samples moved from 209 to 247 mV to 206 to 247 mV at typ and from 228 to 267 mV to 225
+to 265 mV at ss. signoff judges the mismatch row at the typical corner; the samples at the slow and
+fast corners come from `signoff sim signoff/volga.toml retention_tm_droop --corner
+slow_1p08V_125C,fast_1p32V_m40C --samples 30 -j 6` on the extraction of the working tree at commit
+2959cf9, 2026-12-23.
 
-signoff judges the mismatch row at the typical corner; the slow corner's 30 samples come from
-`signoff sim signoff/volga.toml retention_tm_droop --corner slow_1p08V_125C --samples 30` on the
-same extraction. The test tests/test_retention_op.py holds VGND at the end of the sleep leg to a DC
+The test tests/test_retention_op.py holds VGND at the end of the sleep leg to a DC
 operating point of the same extracted cell in sleep within 5%: the operating point gave 264.2 and
 261.4 mV at typ and 282.2 and 274.3 mV at ss.
 
@@ -190,7 +191,9 @@ about 0.69 V there (vdd 1 V less the 310 mV |Vth| of its high-|Vth| PMOS, sectio
 With SLEEP and PARK swapped (tests/faults/dfftm_sleep_park_swap.patch, run once on a scratch copy
 before its entry was written, `signoff sim signoff/volga.toml retention_tm` on the extracted cell),
 VGND rose to 86.3% of vdd in the park legs at typ and 85.3% at ss, and the stored 0 was lost at both
-corners; the stored 1 was kept.
+corners; the stored 1 was kept. In the CI run at commit 2959cf9, with the patch regenerated for the
+21-site layout, signoff's fault check caught it by retention_tm_park at 85.3% to 87.2% of vdd over
+the three corners.
 
 ## Runs
 
