@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-CELLS = vo_inv_2 vo_tap vo_fill_1 vo_fsw_8 vo_dff_1 vo_dfftm_1
+CELLS = vo_inv_2 vo_tap vo_fill_1 vo_fsw_8 vo_dff_1 vo_dfftm_1 vo_dand4_1 vo_iso_1
 PYTHON ?= python3.11
 JOBS ?= $(shell nproc)
 VENV = .venv
@@ -44,7 +44,7 @@ build: netlist
 
 # kit cells as signoff's Magic extracts them, for the comparison benches
 kitref: build
-	@TIMEFORMAT="stage kitref: %R s"; time signoff extract $(SIGNOFF_CONFIG) sg13g2_inv_2 sg13g2_dfrbpq_1
+	@TIMEFORMAT="stage kitref: %R s"; time signoff extract $(SIGNOFF_CONFIG) sg13g2_inv_2 sg13g2_dfrbpq_1 sg13g2_and4_1 sg13g2_and2_1
 
 # each cell as signoff's Magic extracts it, characterised at every corner into build/views/
 views: build

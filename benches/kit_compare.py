@@ -16,6 +16,7 @@ from benchlib import BenchError, env, number, report, same_vdd, supply  # noqa: 
 KIT = "ihp-sg13g2"
 KIT_SPICE = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 KIT_LIB = ("libs.ref", "sg13g2_stdcell", "lib")
+KIT_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SIDES = ("vo", "kit")
 BODY = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
@@ -30,9 +31,11 @@ class Cell:
 @dataclass(frozen=True)
 class Pair:
     """One bench. Its decks print vdd_v, tper_s and, for X = vo and kit: X_DELAY_s for each of
-    delays, X_q_c (charge from the cell's own supply per cycle), and for each leakage state K
-    X_i_sK_a (VDD current), X_pin_sK_w (static power into the input pins) and X_out_sK_v (the
-    output, which must sit at the rail that outputs gives for state K: 0 or 1)."""
+    delays and of X's own (vo_delays, kit_delays), X_q_c (charge from the cell's own supply per
+    cycle), and for each leakage state K X_i_sK_a (VDD current), X_pin_sK_w (static power into the
+    input pins) and X_out_sK_v (the output, which must sit at the rail that outputs, or for the kit
+    kit_outputs where given, holds for state K: 0 or 1). Each figure in compared is printed against
+    the kit's of the same name, and each pair in against as ours against the kit's figure named."""
     ours: Cell
     kit: Cell
     decks: tuple[str, ...]
@@ -41,6 +44,16 @@ class Pair:
     compared: tuple[str, ...]
     mean_delay: str = ""
     loads: tuple[Cell, ...] = ()
+    vo_delays: tuple[str, ...] = ()
+    kit_delays: tuple[str, ...] = ()
+    kit_outputs: tuple[int, ...] = ()
+    against: tuple[tuple[str, str], ...] = ()
+
+    def own_delays(self, x: str) -> tuple[str, ...]:
+        return self.delays + (self.vo_delays if x == "vo" else self.kit_delays)
+
+    def states(self, x: str) -> tuple[int, ...]:
+        return self.kit_outputs if x == "kit" and self.kit_outputs else self.outputs
 
 
 PAIRS = {
@@ -60,6 +73,30 @@ PAIRS = {
         delays=("clkq_rise", "clkq_fall"),
         outputs=(0, 0, 0, 0, 1, 1, 1, 1),
         compared=("clkq_rise_ps", "clkq_fall_ps", "leak_pw", "leak_all_pw", "energy_fj"),
+        loads=(Cell("sg13g2_inv_1", ("Y", "A", "VDD", "VSS")),),
+    ),
+    "kit_dand4": Pair(
+        ours=Cell("vo_dand4_1", ("CLK", "A", "B", "C", "D", "Y", "VGND", "VDD", "VSS")),
+        kit=Cell("sg13g2_and4_1", ("X", "A", "B", "C", "D", "VDD", "VSS")),
+        decks=("kit_dand4.sp", "kit_dand4_leak.sp"),
+        delays=("a_rise",),
+        vo_delays=("clk_rise", "clk_fall"),
+        kit_delays=("a_fall",),
+        # states count CLK A B C D up from 00000, and the kit's A B C D from 0000
+        outputs=(0,) * 31 + (1,),
+        kit_outputs=(0,) * 15 + (1,),
+        compared=("a_rise_ps", "leak_pw", "leak_all_pw", "energy_fj"),
+        against=(("clk_rise_ps", "a_rise_ps"),),
+        loads=(Cell("sg13g2_inv_1", ("Y", "A", "VDD", "VSS")),),
+    ),
+    "kit_iso": Pair(
+        ours=Cell("vo_iso_1", ("A", "SLEEP", "X", "VDD", "VSS")),
+        kit=Cell("sg13g2_and2_1", ("X", "A", "B", "VDD", "VSS")),
+        decks=("kit_iso.sp",),
+        delays=("a_rise", "a_fall"),
+        # A SLEEP (the kit's A B) = 00 01 10 11
+        outputs=(0, 0, 0, 1),
+        compared=("a_rise_ps", "a_fall_ps", "leak_pw", "leak_all_pw", "energy_fj"),
         loads=(Cell("sg13g2_inv_1", ("Y", "A", "VDD", "VSS")),),
     ),
 }
@@ -187,9 +224,9 @@ def check_log(text: str, returncode: int, where: str = "the log") -> None:
 
 def measures(pair: Pair) -> tuple[str, ...]:
     names = ["vdd_v", "tper_s"]
-    states = range(1, len(pair.outputs) + 1)
     for x in SIDES:
-        names += [f"{x}_{delay}_s" for delay in pair.delays]
+        states = range(1, len(pair.states(x)) + 1)
+        names += [f"{x}_{delay}_s" for delay in pair.own_delays(x)]
         names.append(f"{x}_q_c")
         for kind in ("i_s{}_a", "pin_s{}_w", "out_s{}_v"):
             names += [f"{x}_{kind.format(k)}" for k in states]
@@ -222,7 +259,7 @@ def versus(ours: float, kit: float) -> float:
 def side(pair: Pair, m: dict[str, float], x: str, vdd: float, period: float) -> dict[str, float]:
     """One cell's figures, without its prefix X."""
     out: dict[str, float] = {}
-    for delay in pair.delays:
+    for delay in pair.own_delays(x):
         name = f"{x}_{delay}_s"
         value = _positive(m[name], name)
         if value > period / 2:
@@ -231,8 +268,8 @@ def side(pair: Pair, m: dict[str, float], x: str, vdd: float, period: float) -> 
     if pair.mean_delay:
         out = {f"{pair.mean_delay}_ps": sum(out.values()) / len(out), **out}
 
-    states = range(1, len(pair.outputs) + 1)
-    for k, level in zip(states, pair.outputs):
+    states = range(1, len(pair.states(x)) + 1)
+    for k, level in zip(states, pair.states(x)):
         name = f"{x}_out_s{k}_v"
         if abs(m[name] - level * vdd) > 0.1 * vdd:
             raise BenchError(f"{name} is {m[name]:g} V, not {level * vdd:g} V: the cell is not in leakage state {k}")
@@ -252,13 +289,38 @@ def figures(pair: Pair, m: dict[str, float], vdd: float) -> dict[str, float]:
     same_vdd(m["vdd_v"], vdd)
     period = _positive(m["tper_s"], "tper_s")
     ours, kits = (side(pair, m, x, vdd, period) for x in SIDES)
+    against = dict(pair.against)
+    delays = [name for name in (*ours, *kits) if name.endswith("_ps")]
     out: dict[str, float] = {}
-    for name in ours:
-        out[f"vo_{name}"] = ours[name]
-        out[f"kit_{name}"] = kits[name]
-        if name in pair.compared:
-            out[f"{name.rsplit('_', 1)[0]}_vs_kit_pct"] = versus(ours[name], kits[name])
+    for name in dict.fromkeys([*delays, *ours, *kits]):
+        if name in ours:
+            out[f"vo_{name}"] = ours[name]
+        if name in kits:
+            out[f"kit_{name}"] = kits[name]
+        kit = name if name in pair.compared else against.get(name)
+        if kit:
+            out[f"{name.rsplit('_', 1)[0]}_vs_kit_pct"] = versus(ours[name], kits[kit])
     return out
+
+
+def lef_area(path: Path, cell: str, what: str) -> float:
+    """SIZE width x height of MACRO CELL in a LEF file, um2."""
+    text = _file(path, what).read_text(errors="replace")
+    found = re.findall(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if len(found) != 1:
+        raise BenchError(f"{path} holds MACRO {cell} {len(found)} times, not once")
+    size = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found[0], re.M)
+    if len(size) != 1:
+        raise BenchError(f"{path}: MACRO {cell} has {len(size)} SIZE lines, not one")
+    width, height = (_positive(number(v, f"{cell} SIZE in {path}"), f"{cell} SIZE in {path}") for v in size[0])
+    return width * height
+
+
+def areas(pair: Pair, lef: Path) -> dict[str, float]:
+    """Both cells' areas from their LEF SIZE lines: ours from the file LEF, the kit's from the kit's LEF."""
+    ours = lef_area(lef, pair.ours.name, "our LEF")
+    kit = lef_area(kit_dir().joinpath(*KIT_LEF), pair.kit.name, "kit LEF")
+    return {"vo_area_um2": ours, "kit_area_um2": kit, "area_vs_kit_pct": versus(ours, kit)}
 
 
 def liberty_ramp_ns(slew_ns: float, low: float, high: float, derate: float) -> float:
@@ -369,6 +431,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("bench", help=f"the pair and its decks: {', '.join(PAIRS)}")
     parser.add_argument("--kit-netlist", type=Path, default=None,
                         help="a SPICE file holding the kit cell (default: the kit's sg13g2_stdcell.spice)")
+    parser.add_argument("--lef", type=Path, default=None,
+                        help="our cell's LEF: print both cells' areas, the kit's from its own LEF")
     args = parser.parse_args(argv)
 
     def compute() -> dict[str, float]:
@@ -386,7 +450,10 @@ def main(argv: list[str] | None = None) -> int:
             deck = folder / name
             deck.write_text(_file(BENCH / name, "bench deck").read_text())
             logs += run_ngspice(deck)
-        return figures(pair, measurements(logs, measures(pair)), vdd)
+        found = figures(pair, measurements(logs, measures(pair)), vdd)
+        if args.lef is not None:
+            found |= areas(pair, args.lef)
+        return found
 
     return report("kit_compare.py", compute)
 

@@ -21,7 +21,7 @@ tests/test_lef_class.py).
 R15 to R19 are the five cases of the second review (issue "Cases from a second review of the
 plan"). Each was checked against the plan and held. The fix of R18 is built with the retention
 bench. R16 was measured on vo_dff_1 with the bench dff_pushout and R17 with the bench iso_sleep
-("Cases of the second review", sections "R16" and "R17"). The parts of R15, R16, R17 and R19 are
+("Cases of the second review", sections "R16" and "R17"). The remaining parts of R15, R16, R17 and R19 are
 not built yet.
 
 .. list-table::
@@ -157,9 +157,11 @@ not built yet.
      - The domino gates take a separate evaluate clock (ECLK) in the block, the complement of CLK
        delayed by td and held low from park to park. Their Liberty states setup of A to D to the
        rise of CLK and hold to its fall.
-     - Held, not simulated. vo_dand4_1 and its Liberty (step 4), ECLK in ``volga block`` (step 5),
-       and the td window in the sign-off of the block (step 7). Pending
-       ``plan:review:R15_domino_eval_clock``.
+     - vo_dand4_1's Liberty states setup_rising and hold_falling of A to D to CLK at the three
+       corners, from ``make`` on the working tree of 2026-12-23 (record of vo_dand4_1, section
+       "Liberty"; tests/test_domino.py repeats A's three constraints at the middle point in a deck of
+       its own). ECLK comes with ``volga block`` (step 5), and the td window with the sign-off of the
+       block (step 7). Pending ``plan:review:R15_domino_eval_clock``.
    * - R16
      - Setup and hold found by the captured value alone pair with a clock-to-Q far past the delay
        table.
@@ -178,9 +180,12 @@ not built yet.
      - high
      - vo_iso_1 (X = A & SLEEP on VSS, the SLEEP NMOS in series below that of A) on every gated
        output that reaches always-on logic. The sleep-leakage figure counts the receivers.
-     - Held and measured with the bench iso_sleep and its stretch row iso_sleep_rx in
-       signoff/volga.toml. vo_iso_1 (step 4), placed by ``volga block`` (step 5), with the
-       receivers counted by ``volga bounce`` (step 8). Pending ``plan:cell:vo_iso_1``.
+     - Measured with the bench iso_sleep and its stretch row iso_sleep_rx (about 8,600 to 30,000
+       times a true 0's current for vo_inv_2 as receiver). vo_iso_1 is drawn, and the locked row
+       iso_clamp was met in the ``make`` run of 2026-12-23 (8 cores) at 0.94, 1.08 and 0.83 (typ,
+       slow, fast; limit 2); tests/test_iso_clamp.py holds it to an operating point of the same
+       extracted cell. ``volga block`` places it (step 5) and ``volga bounce`` counts the receivers
+       (step 8).
    * - R18
      - The retention bench left D at the stored value, so the transparent master could restore a
        lost value.

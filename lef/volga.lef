@@ -1,4 +1,4 @@
-# volga.lef: assembled by `volga views` (volga.views.lef) from build/lef/vo_site.lef, build/lef/vo_inv_2.lef, build/lef/vo_tap.lef, build/lef/vo_fill_1.lef, build/lef/vo_fsw_8.lef, build/lef/vo_dff_1.lef, build/lef/vo_dfftm_1.lef
+# volga.lef: assembled by `volga views` (volga.views.lef) from build/lef/vo_site.lef, build/lef/vo_inv_2.lef, build/lef/vo_tap.lef, build/lef/vo_fill_1.lef, build/lef/vo_fsw_8.lef, build/lef/vo_dff_1.lef, build/lef/vo_dfftm_1.lef, build/lef/vo_dand4_1.lef, build/lef/vo_iso_1.lef
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -454,5 +454,172 @@ MACRO vo_dfftm_1
       RECT 8.500 1.200 8.700 4.420 ;
   END
 END vo_dfftm_1
+
+MACRO vo_dand4_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN vo_dand4_1 0 0 ;
+  SIZE 3.840 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE vo_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.895 1.815 3.505 2.025 ;
+    END
+  END CLK
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.450 3.735 2.065 3.945 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.930 3.255 2.545 3.465 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.240 2.775 3.025 2.985 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 2.295 2.810 2.505 ;
+    END
+  END D
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.310 0.520 0.470 4.550 ;
+        RECT 0.310 3.255 1.400 3.465 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 0.690 3.840 0.990 ;
+    END
+  END VGND
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.800 3.840 5.280 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 3.840 0.240 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.820 0.240 0.980 0.780 ;
+      RECT 1.330 0.430 1.490 1.200 ;
+      RECT 3.175 0.555 3.385 0.985 ;
+      RECT 3.200 0.985 3.360 1.495 ;
+      RECT 1.330 1.200 1.545 1.265 ;
+      RECT 0.650 1.215 0.810 1.265 ;
+      RECT 0.650 1.265 1.335 1.425 ;
+      RECT 1.335 1.265 1.545 1.490 ;
+      RECT 0.650 1.425 0.810 1.475 ;
+      RECT 3.255 2.025 3.465 3.760 ;
+      RECT 0.820 3.660 0.980 4.800 ;
+      RECT 2.245 3.760 3.465 3.920 ;
+      RECT 1.760 4.260 1.920 4.520 ;
+      RECT 2.270 4.260 2.430 4.800 ;
+      RECT 1.295 4.285 1.760 4.495 ;
+    LAYER Metal2 ;
+      RECT 1.340 1.200 1.540 4.535 ;
+  END
+END vo_dand4_1
+
+MACRO vo_iso_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN vo_iso_1 0 0 ;
+  SIZE 2.400 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE vo_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.885 0.585 2.315 ;
+    END
+  END A
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.160 1.955 1.545 2.245 ;
+    END
+  END SLEEP
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.840 0.470 2.000 4.550 ;
+        RECT 1.815 1.955 2.025 2.245 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.800 2.400 5.280 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 2.400 0.240 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.330 0.240 1.490 1.020 ;
+      RECT 0.310 0.420 0.470 1.280 ;
+      RECT 1.470 1.230 1.630 1.490 ;
+      RECT 0.310 1.280 1.470 1.440 ;
+      RECT 0.820 1.440 0.980 4.520 ;
+      RECT 0.310 3.920 0.470 4.800 ;
+      RECT 1.330 3.920 1.490 4.800 ;
+  END
+END vo_iso_1
 
 END LIBRARY

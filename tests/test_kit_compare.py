@@ -120,6 +120,19 @@ def test_kit_flop_clk_to_q_matches_the_kits_liberty(tmp_path):
     assert m["fall_s"] * 1e9 == pytest.approx(want_fall, rel=tol), (m["fall_s"], want_fall)
 
 
+@pytest.mark.parametrize("bench, cell, load_index", [("kit_dand4", "sg13g2_and4_1", 2),
+                                                     ("kit_iso", "sg13g2_and2_1", 6)])
+def test_kit_and_gate_a_to_x_matches_the_kits_liberty(tmp_path, bench, cell, load_index):
+    tol = 0.10
+    lib = liberty(cell, "X", "A")
+
+    # 0.0186 ns into 0.039 pF (and4: the edges differ by 56%) or 0.3 pF (and2: 24%)
+    m, want_rise, want_fall = at_table_point(tmp_path, bench, lib, 0, load_index, ())
+    assert abs(want_rise / want_fall - 1) > 2 * tol
+    assert m["rise_s"] * 1e9 == pytest.approx(want_rise, rel=tol), (m["rise_s"], want_rise)
+    assert m["fall_s"] * 1e9 == pytest.approx(want_fall, rel=tol), (m["fall_s"], want_fall)
+
+
 def test_liberty_table_takes_the_timing_of_the_related_pin():
     lib = liberty("sg13g2_dfrbpq_1", "Q", "CLK")
     assert (lib["slew_lower"], lib["slew_upper"], lib["derate"], lib["delay_pct"]) == (20, 80, 1, 50)
@@ -175,6 +188,122 @@ def test_flop_figures_from_its_logs():
     assert set(got) >= {"leak_vs_kit_pct", "leak_all_vs_kit_pct", "energy_vs_kit_pct"}
 
 
+def test_domino_figures_from_its_logs():
+    got = kit_compare.figures(PAIRS["kit_dand4"], good_measurements("kit_dand4"), 1.2)
+    assert got["vo_clk_rise_ps"] == pytest.approx(124.2983)
+    assert got["vo_clk_fall_ps"] == pytest.approx(169.4626)
+    assert got["kit_a_fall_ps"] == pytest.approx(89.54253)
+    assert "vo_a_fall_ps" not in got and "kit_clk_rise_ps" not in got
+
+    # CLK->Y and A->Y both against the kit's A->X
+    assert got["clk_rise_vs_kit_pct"] == pytest.approx(100 * (124.2983 / 155.1697 - 1))
+    assert got["a_rise_vs_kit_pct"] == pytest.approx(100 * (105.6442 / 155.1697 - 1))
+    assert "a_fall_vs_kit_pct" not in got and "clk_fall_vs_kit_pct" not in got
+
+    # ours over 32 states, the kit over 16
+    vo_i = [9.081617, 8.938158, 8.937094, 8.937163, 8.936168, 8.936130, 8.936153, 8.936278,
+            9.104870, 8.922110, 8.920198, 8.920554, 9.193693, 8.922054, 9.468180, 11.64164,
+            8.520507, 8.598872, 8.344033, 8.802439, 8.342789, 8.344774, 8.342892, 10.62216,
+            8.571416, 8.766266, 8.328423, 10.34991, 8.760143, 10.30616, 10.28323, 5.910964]
+    vo_leak_pw = 1.2 * sum(vo_i) / 32 * 10
+    assert got["vo_leak_pw"] == pytest.approx(vo_leak_pw)
+    kit_i = [11.11682, 10.05797, 9.907282, 9.071666, 9.906499, 8.802903, 8.801620, 8.973543,
+             10.03999, 9.048432, 8.791766, 8.821379, 9.044614, 8.797524, 8.784932, 17.44596]
+    kit_leak_pw = 1.2 * sum(kit_i) / 16 * 10
+    assert got["kit_leak_pw"] == pytest.approx(kit_leak_pw)
+    kit_pins = [0, 19.62313, 5.407639, 39.24628, 2.511426, 25.01883, 6.266789, 58.86929,
+                6.646457e-4, 19.62400, 5.396820, 39.24742, 2.685352e-3, 19.62673, 6.850770e-3, 80.72700]
+    assert got["kit_leak_all_pw"] == pytest.approx(kit_leak_pw + sum(kit_pins) / 16)
+    assert got["leak_vs_kit_pct"] == pytest.approx(100 * (vo_leak_pw / kit_leak_pw - 1))
+
+    # energy per cycle: the deck's half of an even and an odd cycle's charge, less leakage over one
+    assert got["vo_energy_fj"] == pytest.approx((3.58638e-14 * 1.2 - vo_leak_pw * 1e-12 * 2e-9) * 1e15)
+    assert got["kit_energy_fj"] == pytest.approx((3.01356e-14 * 1.2 - kit_leak_pw * 1e-12 * 2e-9) * 1e15)
+    assert list(got)[:4] == ["vo_a_rise_ps", "kit_a_rise_ps", "a_rise_vs_kit_pct", "vo_clk_rise_ps"]
+
+
+def test_isolation_figures_from_its_log():
+    got = kit_compare.figures(PAIRS["kit_iso"], good_measurements("kit_iso"), 1.2)
+    assert got["vo_a_rise_ps"] == pytest.approx(96.38334)
+    assert got["kit_a_fall_ps"] == pytest.approx(77.76440)
+    assert got["a_fall_vs_kit_pct"] == pytest.approx(100 * (80.47573 / 77.76440 - 1))
+    vo_leak_pw = 1.2 * (90.71673 + 89.73543 + 88.21386 + 102.8469) / 4
+    assert got["vo_leak_pw"] == pytest.approx(vo_leak_pw)
+    assert got["vo_leak_all_pw"] == pytest.approx(vo_leak_pw + (0 + 19.62310 + 1.156887e-3 + 40.36348) / 4)
+    assert got["vo_energy_fj"] == pytest.approx((2.85371e-14 * 1.2 - vo_leak_pw * 1e-12 * 2e-9) * 1e15)
+    assert got["kit_energy_fj"] > 0
+
+
+def test_each_side_has_its_own_delays_and_states():
+    names = kit_compare.measures(PAIRS["kit_dand4"])
+    assert {"vo_clk_rise_s", "vo_clk_fall_s", "kit_a_fall_s", "vo_i_s32_a", "kit_out_s16_v"} <= set(names)
+    assert not {"kit_clk_rise_s", "vo_a_fall_s", "kit_i_s17_a"} & set(names)
+
+    # Y is high in ours' state 32 only, X in the kit's state 16 only
+    m = good_measurements("kit_dand4")
+    m["kit_out_s16_v"] = 0.0
+    with pytest.raises(BenchError, match="kit_out_s16_v is 0 V, not 1.2 V: the cell is not in leakage state 16"):
+        kit_compare.figures(PAIRS["kit_dand4"], m, 1.2)
+    m = good_measurements("kit_dand4")
+    m["vo_out_s16_v"] = 1.2
+    with pytest.raises(BenchError, match="vo_out_s16_v is 1.2 V, not 0 V"):
+        kit_compare.figures(PAIRS["kit_dand4"], m, 1.2)
+
+
+@pytest.mark.parametrize("ours, kit", [(130e-12, 160e-12), (160e-12, 130e-12)])
+def test_domino_against_a_kit_figure_of_another_name_in_both_orders(ours, kit):
+    m = good_measurements("kit_dand4")
+    m["vo_clk_rise_s"], m["kit_a_rise_s"] = ours, kit
+    got = kit_compare.figures(PAIRS["kit_dand4"], m, 1.2)
+    assert (got["clk_rise_vs_kit_pct"] < 0) == (ours < kit)
+    assert got["clk_rise_vs_kit_pct"] == pytest.approx(100 * (ours / kit - 1))
+    assert got["a_rise_vs_kit_pct"] == pytest.approx(100 * (m["vo_a_rise_s"] / kit - 1))
+
+
+# areas from LEF
+
+LEF = """VERSION 5.8 ;
+MACRO vo_dand4_1
+  CLASS CORE ;
+  SIZE 3.360 BY 5.040 ;
+END vo_dand4_1
+MACRO vo_dand4_10
+  SIZE 9.000 BY 5.040 ;
+END vo_dand4_10
+END LIBRARY
+"""
+
+
+def test_areas_from_both_lef_files(tmp_path):
+    lef = tmp_path / "vo_dand4_1.lef"
+    lef.write_text(LEF)
+    got = kit_compare.areas(PAIRS["kit_dand4"], lef)
+    assert got["vo_area_um2"] == pytest.approx(3.36 * 5.04)
+    assert got["kit_area_um2"] == pytest.approx(14.5152)
+    assert got["area_vs_kit_pct"] == pytest.approx(100 * (3.36 * 5.04 / 14.5152 - 1))
+    assert kit_compare.lef_area(kit_compare.kit_dir().joinpath(*kit_compare.KIT_LEF), "sg13g2_and2_1",
+                                "kit LEF") == pytest.approx(9.072)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (LEF.replace("3.360 BY", "3.36O BY"), "SIZE in .* is '3.36O', not a number"),
+    (LEF.replace("  SIZE 3.360 BY 5.040 ;\n", "", 1), "MACRO vo_dand4_1 has 0 SIZE lines, not one"),
+    (LEF.replace("3.360 BY", "0 BY"), "SIZE in .* is 0, not positive"),
+    (LEF.replace("vo_dand4_1\n", "vo_dand4_2\n"), "holds MACRO vo_dand4_1 0 times, not once"),
+    (LEF + LEF, "holds MACRO vo_dand4_1 2 times, not once"),
+])
+def test_garbled_lef(tmp_path, text, reason):
+    lef = tmp_path / "vo_dand4_1.lef"
+    lef.write_text(text)
+    with pytest.raises(BenchError, match=reason):
+        kit_compare.areas(PAIRS["kit_dand4"], lef)
+
+
+def test_missing_lef(tmp_path):
+    with pytest.raises(BenchError, match="our LEF is missing"):
+        kit_compare.areas(PAIRS["kit_iso"], tmp_path / "vo_iso_1.lef")
+
+
 def test_comparison_is_ours_over_the_kits_less_one():
     assert kit_compare.versus(90.0, 100.0) == pytest.approx(-10.0)
     assert kit_compare.versus(100.0, 90.0) == pytest.approx(100 / 9)
@@ -194,7 +323,8 @@ def test_comparison_sign_in_both_orders(ours, kit):
 
 # failures, each with its reason
 
-MISSING = {"kit_inv": "kit_fall_s", "kit_dff": "kit_clkq_fall_s"}
+MISSING = {"kit_inv": "kit_fall_s", "kit_dff": "kit_clkq_fall_s", "kit_dand4": "kit_pin_s16_w",
+           "kit_iso": "vo_a_fall_s"}
 
 
 @pytest.mark.parametrize("bench", PAIRS)
@@ -290,6 +420,8 @@ OUR_CELLS = {
                "X1 Y A VSS VSS sg13_lv_nmos w=1.3u l=0.13u\n.ends vo_inv_2\n",
     "kit_dff": ".subckt vo_dff_1 CLK D Q VDD VSS\nX0 Q D VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
                "X1 Q D VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends vo_dff_1\n",
+    "kit_dand4": ".subckt vo_dand4_1 CLK A B C D Y VGND VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                 "X1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends vo_dand4_1\n",
 }
 
 
@@ -360,6 +492,24 @@ def test_command_flop(tmp_path):
     assert "num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
 
 
+def test_command_domino_with_areas(tmp_path):
+    stand_in(tmp_path, "kit_dand4")
+    lef = tmp_path / "vo_dand4_1.lef"
+    lef.write_text(LEF)
+    got = printed(run_bench(tmp_path, "kit_dand4", "--lef", str(lef)))
+    assert got["kit_a_rise_ps"] == pytest.approx(155.170, rel=1e-5)
+    assert got["kit_area_um2"] == pytest.approx(14.5152)
+    assert list(got)[-3:] == ["vo_area_um2", "kit_area_um2", "area_vs_kit_pct"]
+    for deck in ("kit_dand4.sp", "kit_dand4_leak.sp", "kit_dand4.loads.spice"):
+        assert (tmp_path / "run" / deck).is_file()
+
+
+def test_command_domino_missing_lef(tmp_path):
+    stand_in(tmp_path, "kit_dand4")
+    proc = run_bench(tmp_path, "kit_dand4", "--lef", str(tmp_path / "vo_dand4_1.lef"))
+    assert "our LEF is missing" in one_line_failure(proc)
+
+
 def test_command_missing_value(tmp_path):
     logs = stand_in(tmp_path, "kit_dff")
     leak = logs / "kit_dff_leak.log"
@@ -402,7 +552,8 @@ def test_command_missing_variable(tmp_path):
 
 def test_command_unknown_bench(tmp_path):
     stand_in(tmp_path, "kit_inv")
-    assert "no bench kit_nand: the benches are kit_inv, kit_dff" in one_line_failure(run_bench(tmp_path, "kit_nand"))
+    err = one_line_failure(run_bench(tmp_path, "kit_nand"))
+    assert "no bench kit_nand: the benches are kit_inv, kit_dff, kit_dand4, kit_iso" in err
 
 
 def test_command_kit_netlist_without_the_cell(tmp_path):

@@ -9,7 +9,8 @@ from volga.errors import VolgaError
 
 ROOT = Path(__file__).resolve().parents[1]
 SIGNALS = {"vo_inv_2": {"A", "Y"}, "vo_dff_1": {"CLK", "D", "Q"}, "vo_dfftm_1": {"CLK", "D", "SLEEP", "PARK", "Q"},
-           "vo_fsw_8": {"SLEEP", "PARK"}, "vo_tap": set(), "vo_fill_1": set()}
+           "vo_fsw_8": {"SLEEP", "PARK"}, "vo_tap": set(), "vo_fill_1": set(),
+           "vo_iso_1": {"A", "SLEEP", "X"}, "vo_dand4_1": {"CLK", "A", "B", "C", "D", "Y"}}
 BUILT = sorted(set(SIGNALS) | {path.stem for path in (ROOT / "build" / "lef").glob("vo_*.lef")} - {"vo_site"})
 
 

@@ -11,7 +11,7 @@ from volga.layout import template as T
 from volga.layout.rules import layer, rule
 
 ROOT = Path(__file__).resolve().parents[1]
-ON_VSS = ["vo_inv_2", "vo_tap", "vo_fill_1", "vo_dff_1"]
+ON_VSS = ["vo_inv_2", "vo_tap", "vo_fill_1", "vo_dff_1", "vo_iso_1"]
 
 
 @pytest.fixture(scope="module")

@@ -3,6 +3,47 @@
 `timescale 1ns/1ps
 
 `celldefine
+module vo_dand4_1 (CLK, A, B, C, D, Y
+`ifdef USE_POWER_PINS
+  , VGND, VDD, VSS
+`endif
+);
+  input CLK;
+  input A;
+  input B;
+  input C;
+  input D;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VGND;
+  inout VDD;
+  inout VSS;
+`endif
+  reg notifier;
+  assign Y = (CLK & A & B & C & D);
+  specify
+    (CLK => Y) = (0.245, 0.400);
+    (A => Y) = (0.246, 0.246);
+    (B => Y) = (0.258, 0.258);
+    (C => Y) = (0.263, 0.263);
+    (D => Y) = (0.264, 0.264);
+    $setup(posedge A, posedge CLK, 0.041, notifier);
+    $setup(negedge A, posedge CLK, -0.215, notifier);
+    $setup(posedge B, posedge CLK, 0.066, notifier);
+    $setup(negedge B, posedge CLK, -0.205, notifier);
+    $setup(posedge C, posedge CLK, 0.085, notifier);
+    $setup(negedge C, posedge CLK, -0.189, notifier);
+    $setup(posedge D, posedge CLK, 0.118, notifier);
+    $setup(negedge D, posedge CLK, -0.173, notifier);
+    $hold(negedge CLK, posedge A, -0.117, notifier);
+    $hold(negedge CLK, posedge B, -0.138, notifier);
+    $hold(negedge CLK, posedge C, -0.154, notifier);
+    $hold(negedge CLK, posedge D, -0.165, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module vo_dff_1 (CLK, D, Q
 `ifdef USE_POWER_PINS
   , VDD, VSS
@@ -100,6 +141,27 @@ module vo_inv_2 (A, Y
   assign Y = ~A;
   specify
     (A => Y) = (0.277, 0.247);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module vo_iso_1 (A, SLEEP, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+  input A;
+  input SLEEP;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+  assign X = (A & SLEEP);
+  specify
+    (A => X) = (0.265, 0.235);
+    (SLEEP => X) = (0.266, 0.246);
   endspecify
 endmodule
 `endcelldefine

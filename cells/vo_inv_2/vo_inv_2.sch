@@ -1,5 +1,4 @@
 v {xschem version=3.4.7 file_version=1.2
-* vo_inv_2: Y = !A on VSS (Volga architecture section 2). Source of truth for devices, sizes and wiring.
 }
 G {}
 K {}

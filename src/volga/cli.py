@@ -33,6 +33,7 @@ def _parser() -> argparse.ArgumentParser:
     a.add_argument("--next-state", help="its next state (Liberty function of the inputs)")
     a.add_argument("--output", action="append", default=[], help="an output that shows the stored state")
     a.add_argument("--legal", help='inputs held for characterisation ("SLEEP & PARK")')
+    a.add_argument("--precharge", help='dynamic logic: the precharge condition of its clock ("!CLK")')
     a.add_argument("--bias", action="append", default=[], metavar="PORT=VOLTS",
                    help='a supply port\'s level: volts, vdd or open ("VGND=open")')
     a.add_argument("--drive", type=int, help="drive strength that scales the loads (default: the name's _N)")
@@ -71,7 +72,7 @@ def main(argv: list[str] | None = None) -> int:
             from .characterise.single import any_cell
             for line in any_cell(args.netlist, args.cell, args.ports, args.function, args.clock, args.next_state,
                                  args.output, args.legal, args.bias, args.drive, args.lef, args.corner,
-                                 args.output_lib, args.json, workers(args.jobs)):
+                                 args.output_lib, args.json, workers(args.jobs), precharge=args.precharge):
                 print(line)
     except VolgaError as err:
         print(f"volga {args.command}: {err}", file=sys.stderr)

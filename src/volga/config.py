@@ -29,6 +29,7 @@ class CellEntry:
     legal: str | None = None
     bias: dict[str, str] = field(default_factory=dict)
     bench: str | None = None
+    precharge: str | None = None
 
 
 @dataclass(frozen=True)
@@ -96,7 +97,8 @@ def read(config: str | Path = CONFIG) -> Config:
     for name in dict.fromkeys([*cells, *own]):
         entry = {**library, **own.get(name, {})}
         bias = {str(port): str(volts) for port, volts in {**library.get("bias", {}), **own.get(name, {}).get("bias", {})}.items()}
-        entries[name] = CellEntry(name, entry.get("legal") or None, bias, entry.get("bench") or None)
+        entries[name] = CellEntry(name, entry.get("legal") or None, bias, entry.get("bench") or None,
+                                  entry.get("precharge") or None)
     if not corners:
         raise VolgaError(f"{path.name}: no [[corner]]")
     return Config(path, corners, cells, entries)

@@ -9,7 +9,7 @@ from ..spice import values
 from .cell import Cell
 from .deck import circuit, deck
 from .settings import Settings
-from .stimulus import Instance, combinational, node, sequential, toggles, walk, windows
+from .stimulus import Instance, combinational, dynamic, node, sequential, toggles, walk, windows
 
 SETTLED = 0.02
 
@@ -39,7 +39,12 @@ def instances(cell: Cell, settings: Settings, i: int, j: int) -> list[Instance]:
     slew, load = settings.slews[i], settings.cell_loads(cell.drive)[j]
     found: list[Instance] = []
     if cell.timed:
-        found += sequential(cell, settings, slew, load) if cell.flop else combinational(cell, settings, slew, load, j == 0)
+        if cell.flop:
+            found += sequential(cell, settings, slew, load)
+        elif cell.dynamic:
+            found += dynamic(cell, settings, slew, load)
+        else:
+            found += combinational(cell, settings, slew, load, j == 0)
     if i == 0 and j == 0:
         found += toggles(cell, settings, tuple(pin for pin in cell.inputs if pin in cell.held or not cell.timed))
     for k, inst in enumerate(found):

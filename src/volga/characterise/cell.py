@@ -30,6 +30,7 @@ class Cell:
     area: float | None = None
     logic: bool = True
     source: str = ""
+    precharge: str | None = None
 
     @property
     def held(self) -> dict[str, int]:
@@ -39,6 +40,14 @@ class Cell:
     def free(self) -> tuple[str, ...]:
         """The inputs that move."""
         return tuple(pin for pin in self.inputs if pin not in self.held)
+
+    @property
+    def dynamic(self) -> tuple[str, int] | None:
+        """The clock of dynamic logic and its level in evaluate, from the precharge condition ('!CLK')."""
+        if not self.precharge:
+            return None
+        (clock, level), = literals(self.precharge).items()
+        return clock, 1 - level
 
     @property
     def timed(self) -> bool:
@@ -116,7 +125,7 @@ def drive_of(name: str) -> int:
 
 def make(name: str, block: str, ports: tuple[str, ...], inputs: list[str], outputs: dict[str, str],
          flop: Flop | None, legal: str | None, bias: dict[str, str], drive: int | None, area: float | None,
-         logic: bool = True, source: str = "") -> Cell:
+         logic: bool = True, source: str = "", precharge: str | None = None) -> Cell:
     """A Cell from its netlist block, its signal pins and functions, with every name checked."""
     signals = set(inputs) | set(outputs)
     for pin in signals:
@@ -153,12 +162,21 @@ def make(name: str, block: str, ports: tuple[str, ...], inputs: list[str], outpu
                 raise VolgaError(f"{name}: the function of {pin} names {used}, which is no input"
                                  + (" or state" if flop else ""))
     cell = Cell(name, block, ports, tuple(pin for pin in ports if pin in inputs), dict(outputs), flop, supplies,
-                dict(bias), legal, drive if drive is not None else drive_of(name), area, logic, source)
+                dict(bias), legal, drive if drive is not None else drive_of(name), area, logic, source, precharge)
     for pin in cell.held:
         if pin not in inputs:
             raise VolgaError(f"{name}: legal names {pin}, which is no input")
     if flop and flop.clocked_on in cell.held:
         raise VolgaError(f"{name}: legal holds the clock {flop.clocked_on}")
+    if precharge:
+        if flop:
+            raise VolgaError(f"{name}: a register cannot also be dynamic logic (precharge = {precharge!r})")
+        held = literals(precharge)
+        if len(held) != 1:
+            raise VolgaError(f"{name}: precharge = {precharge!r} must name one clock pin, as '!CLK' or 'CLK'")
+        clock = next(iter(held))
+        if clock not in inputs or clock in cell.held:
+            raise VolgaError(f"{name}: precharge names {clock}, which is no free input")
     if not any(level is not None for port in supplies if (level := cell.volts(port, 1.0)) is not None and level > 0):
         raise VolgaError(f"{name}: no port supplies vdd (ports {' '.join(ports)})")
     return cell

@@ -93,6 +93,44 @@ def _instance(cell: Cell, kind: str, pin: str, side: dict[str, int], search: Sea
     return Instance(tag, first, events, load, 0.0)
 
 
+def bracket(tag: str, centre: float, width: float, least: float) -> list[str]:
+    """.control lines that open one search's bracket around centre, no lower than least."""
+    lines = [f"let lo_{tag} = {max(centre - width, least):.6e}", f"let hi_{tag} = {max(centre + width, least):.6e}",
+             f"let w_{tag} = {2 * width:.6e}", f"let lk_{tag} = 0", f"let hk_{tag} = 0", f"let dn_{tag} = 0",
+             f"let t_{tag} = 0"]
+    return lines + [f"let {name}_{tag} = 0" for name in ("tc", "td", "ti", "ta", "tz", "ts", "tu")]
+
+
+def test_value(tag: str, least: float, most: float) -> list[str]:
+    """The step's test value: the bracket's top, then its bottom, then bisection."""
+    return [f"  if hk_{tag} eq 0", f"    let t_{tag} = hi_{tag}", "  else", f"    if lk_{tag} eq 0",
+            f"      let t_{tag} = lo_{tag}", "    else", f"      let t_{tag} = (lo_{tag} + hi_{tag}) / 2", "    end",
+            "  end", f"  if dn_{tag}", f"    let t_{tag} = hi_{tag}", "  end",
+            f"  if (t_{tag} lt {least:.6e}) or (t_{tag} gt {most:.6e})", "    let flag = 1", "  end"]
+
+
+def update(tag: str) -> list[str]:
+    """A failing top moves the bracket up, a passing bottom moves it down, each time twice as far; then
+    bisection on ok_TAG."""
+    return [f"  if hk_{tag} eq 0", f"    if ok_{tag}", f"      let hk_{tag} = 1", "    else",
+            f"      let lo_{tag} = hi_{tag}", f"      let lk_{tag} = 1", f"      let hi_{tag} = hi_{tag} + w_{tag}",
+            f"      let w_{tag} = 2 * w_{tag}", "    end", "  else", f"    if lk_{tag} eq 0", f"      if ok_{tag}",
+            f"        let hi_{tag} = lo_{tag}", f"        let lo_{tag} = lo_{tag} - w_{tag}",
+            f"        let w_{tag} = 2 * w_{tag}", "      else", f"        let lk_{tag} = 1", "      end", "    else",
+            f"      if ok_{tag}", f"        let hi_{tag} = t_{tag}", "      else", f"        let lo_{tag} = t_{tag}",
+            "      end", "    end", "  end",
+            f"  let dn_{tag} = hk_{tag} and lk_{tag} and ((hi_{tag} - lo_{tag}) le res)"]
+
+
+def finish(tags: tuple[str, ...]) -> list[str]:
+    done = " and ".join(f"dn_{tag}" for tag in tags)
+    open_ = " or ".join(f"(dn_{tag} eq 0)" for tag in tags)
+    printed = " ".join(f"lo_{tag} hi_{tag}" for tag in tags)
+    return ["  let steps = steps + 1", "  destroy all", f"  if {done}", "    break", "  end", "end",
+            f"if (flag eq 0) and ({open_})", "  let flag = 3", "end",
+            f"print {printed} steps flag", "quit", ".endc"]
+
+
 def constraint_deck(cell: Cell, corner: Corner, netlist: Path, settings: Settings, kind: str, pin: str,
                     side: dict[str, int], i: int, j: int, found: list[Search],
                     seeds: list[tuple[float, float]] | None) -> tuple[str, list[str]]:
@@ -116,18 +154,10 @@ def constraint_deck(cell: Cell, corner: Corner, netlist: Path, settings: Setting
             centre, width = seeds[tags.index(tag)]
         else:
             centre, width = 0.0, 0.1e-9 + (rc + rd) / 4
-        control += [f"let lo_{tag} = {max(centre - width, line.least):.6e}", f"let hi_{tag} = {max(centre + width, line.least):.6e}",
-                    f"let w_{tag} = {2 * width:.6e}", f"let lk_{tag} = 0", f"let hk_{tag} = 0", f"let dn_{tag} = 0",
-                    f"let t_{tag} = 0"]
-        for name in ("tc", "td", "ti", "ta", "tz", "ts", "tu"):
-            control.append(f"let {name}_{tag} = 0")
+        control += bracket(tag, centre, width, line.least)
     control += [f"while steps lt {settings.search_steps}"]
     for tag, search, inst in zip(tags, found, parts):
-        # test the bracket's top, then its bottom, then bisect
-        control += [f"  if hk_{tag} eq 0", f"    let t_{tag} = hi_{tag}", "  else", f"    if lk_{tag} eq 0",
-                    f"      let t_{tag} = lo_{tag}", "    else", f"      let t_{tag} = (lo_{tag} + hi_{tag}) / 2", "    end",
-                    "  end", f"  if dn_{tag}", f"    let t_{tag} = hi_{tag}", "  end",
-                    f"  if (t_{tag} lt {line.least:.6e}) or (t_{tag} gt {line.most:.6e})", "    let flag = 1", "  end"]
+        control += test_value(tag, line.least, line.most)
         start = inst.start[pin] * vdd
         # move the capture edge (setup) or the data edge (hold)
         if kind == "setup":
@@ -161,19 +191,9 @@ def constraint_deck(cell: Cell, corner: Corner, netlist: Path, settings: Setting
             control += [f"  let ok_{tag} = (qa_{tag} lt {0.5 * vdd:g}) and (qz_{tag} lt {0.1 * vdd:g})",
                         f"  let bad_{tag} = qi_{tag} lt {0.9 * vdd:g}"]
     control += ["  echo step $&steps $&t_r $&ok_r $&t_f $&ok_f", "  if bad_r or bad_f", "    let flag = 2", "    break", "  end"]
-    # a failing top moves the bracket up, a passing bottom moves it down, each time twice as far
     for tag in tags:
-        control += [f"  if hk_{tag} eq 0", f"    if ok_{tag}", f"      let hk_{tag} = 1", "    else",
-                    f"      let lo_{tag} = hi_{tag}", f"      let lk_{tag} = 1", f"      let hi_{tag} = hi_{tag} + w_{tag}",
-                    f"      let w_{tag} = 2 * w_{tag}", "    end", "  else", f"    if lk_{tag} eq 0", f"      if ok_{tag}",
-                    f"        let hi_{tag} = lo_{tag}", f"        let lo_{tag} = lo_{tag} - w_{tag}",
-                    f"        let w_{tag} = 2 * w_{tag}", "      else", f"        let lk_{tag} = 1", "      end", "    else",
-                    f"      if ok_{tag}", f"        let hi_{tag} = t_{tag}", "      else", f"        let lo_{tag} = t_{tag}",
-                    "      end", "    end", "  end",
-                    f"  let dn_{tag} = hk_{tag} and lk_{tag} and ((hi_{tag} - lo_{tag}) le res)"]
-    control += ["  let steps = steps + 1", "  destroy all", "  if dn_r and dn_f", "    break", "  end", "end",
-                "if (flag eq 0) and ((dn_r eq 0) or (dn_f eq 0))", "  let flag = 3", "end",
-                "print lo_r hi_r lo_f hi_f steps flag", "quit", ".endc"]
+        control += update(tag)
+    control += finish(tags)
     title = (f"* {cell.name} at {corner.name}: {kind} of {pin} to {clock} rising, data slew {data_slew:g} ns, clock slew "
              f"{clock_slew:g} ns, load {load:g} pF; bisection to {settings.resolution_ps:g} ps, maximum time step "
              f"{settings.max_step_ps:g} ps")

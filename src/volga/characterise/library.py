@@ -28,6 +28,8 @@ FUNCTIONS: dict[str, tuple[dict[str, str], Flop | None]] = {
     "vo_fsw_8": ({}, None),
     "vo_tap": ({}, None),
     "vo_fill_1": ({}, None),
+    "vo_dand4_1": ({"Y": "CLK & A & B & C & D"}, None),
+    "vo_iso_1": ({"X": "A & SLEEP"}, None),
 }
 
 
@@ -89,7 +91,7 @@ def library_cell(name: str, config: configuration.Config) -> Cell:
     area = lef_area(lef.read_text(errors="replace"), name, str(lef.relative_to(paths.root())))
     inputs = [port for port in ports if directions[port] == "input"]
     return make(name, block, ports, inputs, outputs, flop, entry.legal, entry.bias, None, area,
-                logic=entry.bench is None, source=str(netlist.relative_to(paths.root())))
+                logic=entry.bench is None, source=str(netlist.relative_to(paths.root())), precharge=entry.precharge)
 
 
 def job(cell: Cell, corner: configuration.Corner, settings: Settings = SETTINGS) -> Job:

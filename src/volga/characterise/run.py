@@ -11,11 +11,11 @@ from ..config import Corner
 from ..errors import VolgaError
 from ..paths import write_atomic
 from ..spice import Pool, Task
-from . import arcs, constraints, power
+from . import arcs, constraints, domino, power
 from .cell import Cell
 from .picks import worst
 from .settings import Settings
-from .stimulus import sequential
+from .stimulus import dynamic, sequential
 
 
 @dataclass(frozen=True)
@@ -37,6 +37,8 @@ class Job:
                   "flop": cell.flop and vars(cell.flop), "supplies": cell.supplies, "bias": cell.bias,
                   "legal": cell.legal, "drive": cell.drive, "area": cell.area, "logic": cell.logic,
                   "corner": vars(self.corner), "settings": self.settings.as_dict()}
+        if cell.precharge:
+            stated["precharge"] = cell.precharge
         return hashlib.sha256(json.dumps(stated, sort_keys=True).encode()).hexdigest()[:20]
 
 
@@ -45,10 +47,25 @@ def _delay_key(job: Job, i: int, j: int) -> str:
 
 
 def _sides(job: Job) -> list[tuple[str, dict[str, int]]]:
-    """(data pin, side levels) of each search: one for each instance of the flip-flop's delay deck."""
+    """(data pin, side levels) of each search: one for each instance of the flip-flop's or the dynamic
+    cell's delay deck."""
     settings = job.settings
-    return [(next(e.pin for e in inst.events if e.pin != job.cell.flop.clocked_on), inst.side)
-            for inst in sequential(job.cell, settings, settings.slews[0], settings.loads[0])]
+    clock = _clock(job.cell)
+    found = (sequential if job.cell.flop else dynamic)(job.cell, settings, settings.slews[0], settings.loads[0])
+    return [(next(e.pin for e in inst.events if e.pin != clock), inst.side) for inst in found]
+
+
+def _clock(cell: Cell) -> str:
+    return cell.flop.clocked_on if cell.flop else cell.dynamic[0]
+
+
+def _kinds(cell: Cell) -> dict[str, str]:
+    """Each constraint and its Liberty timing_type."""
+    if cell.flop:
+        return {"setup": "setup_rising", "hold": "hold_rising"}
+    evaluate = "rising" if cell.dynamic[1] else "falling"
+    precharge = "falling" if cell.dynamic[1] else "rising"
+    return {"setup": f"setup_{evaluate}", "hold": f"hold_{precharge}"}
 
 
 def _constraint_key(job: Job, kind: str, s: int, i: int, j: int) -> str:
@@ -72,7 +89,7 @@ def _seeds(job: Job, kind: str, s: int, i: int, j: int, results: dict[str, Any])
         return None
     settings = job.settings
     found = []
-    for edge in ("rise", "fall"):
+    for edge in (edge for edge in ("rise", "fall") if edge in results[keys[0]]):
         near = [results[key][edge] for key in keys]
         if i > 0 and j > 0:
             side, below, corner = near
@@ -118,7 +135,7 @@ def tasks(job: Job) -> list[Task]:
 
     found.append(Task(op, leak_deck, lambda log, folder: power.leakage(cell, corner, op_names, log, op),
                       (f"{job.name}/leakage/tran",) if cell.flop else ()))
-    if not cell.flop:
+    if not (cell.flop or cell.dynamic):
         return found
     size = len(settings.constraint_slews)
     for kind in ("setup", "hold"):
@@ -130,19 +147,26 @@ def tasks(job: Job) -> list[Task]:
 
                     def deck(results: dict[str, Any], kind=kind, s=s, pin=pin, side=side, i=i, j=j, point=point) -> str:
                         references = _references(job, results[point])
-                        found_searches = constraints.searches(cell, kind, pin, side, references)
                         seeds = _seeds(job, kind, s, i, j, results)
+                        if cell.dynamic:
+                            output = next(iter(cell.outputs))
+                            return domino.constraint_deck(cell, corner, job.netlist, settings, kind, pin, side, i, j,
+                                                          references[(output, True)], seeds)[0]
+                        found_searches = constraints.searches(cell, kind, pin, side, references)
                         return constraints.constraint_deck(cell, corner, job.netlist, settings, kind, pin, side, i, j,
                                                            found_searches, seeds)[0]
 
-                    found.append(Task(key, deck, lambda log, folder, key=key: constraints.result(log, constraints.NAMES, key),
-                                      (point, *_seed_keys(job, kind, s, i, j))))
+                    if cell.dynamic:
+                        parse = lambda log, folder, key=key, kind=kind: domino.result(log, kind, key)
+                    else:
+                        parse = lambda log, folder, key=key: constraints.result(log, constraints.NAMES, key)
+                    found.append(Task(key, deck, parse, (point, *_seed_keys(job, kind, s, i, j))))
     return found
 
 
 def _references(job: Job, edges: list[arcs.Edge]) -> dict[tuple[str, bool], float]:
-    """The delay table's clock-to-Q at this point: the worst edge of each output and direction."""
-    clock = job.cell.flop.clocked_on
+    """The delay table's clock-to-output at this point: the worst edge of each output and direction."""
+    clock = _clock(job.cell)
     found: dict[tuple[str, bool], dict] = {}
     for k, edge in enumerate(edges):
         if edge.pin == clock and edge.level == 1:
@@ -182,7 +206,7 @@ def record(job: Job, results: dict[str, Any]) -> dict:
         if port in cell.inputs:
             charges = [abs(edge.charge) for edge in first if edge.pin == port]
             pins[port] = {"direction": "input", "capacitance": _round(_mean(charges, f"charge of {job.name} {port}") / vdd * 1e12)}
-            if cell.flop and port == cell.flop.clocked_on:
+            if (cell.flop or cell.dynamic) and port == _clock(cell):
                 pins[port]["clock"] = True
             if cell.timed:
                 pins[port]["max_transition"] = settings.slews[-1]
@@ -248,14 +272,15 @@ def record(job: Job, results: dict[str, Any]) -> dict:
                 raise VolgaError(f"{job.name}: {pin} has quiet edges at some slews only")
             entry[name] = [_round(statistics.fmean(by_slew[i]) * 1e12) for i in range(rows)]
         out["power"].append(entry)
-    if cell.flop:
+    if cell.flop or cell.dynamic:
         size = len(settings.constraint_slews)
         sides = _sides(job)
-        for kind in ("setup", "hold"):
+        for kind, timing_type in _kinds(cell).items():
             for pin in dict.fromkeys(pin for pin, _ in sides):
-                entry = {"pin": pin, "related_pin": cell.flop.clocked_on, "timing_type": f"{kind}_rising",
+                entry = {"pin": pin, "related_pin": _clock(cell), "timing_type": timing_type,
                          "index_1": list(settings.constraint_slews), "index_2": list(settings.constraint_slews)}
-                for edge in ("rise", "fall"):
+                searched = results[_constraint_key(job, kind, 0, 0, 0)]
+                for edge in (edge for edge in ("rise", "fall") if edge in searched):
                     picked = {(i, j): worst({s: results[_constraint_key(job, kind, s, i, j)][edge]
                                              for s, (other, _) in enumerate(sides) if other == pin})[1]
                               for i in range(size) for j in range(size)}

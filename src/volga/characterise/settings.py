@@ -6,7 +6,7 @@ from importlib.metadata import version
 from ..errors import VolgaError
 
 # bump when a change to the characteriser moves its figures: the cache keys on it
-REVISION = 2
+REVISION = 3
 VERSION = f"volga {version('volga')}, characteriser {REVISION}"
 
 

@@ -30,7 +30,7 @@ def _pairs(items: list[str], what: str) -> dict[str, str]:
 def any_cell(netlist: str, name: str, ports: str | None, functions: list[str], clock: str | None,
              next_state: str | None, outputs: list[str], legal: str | None, bias: list[str], drive: int | None,
              lef: str | None, corner_name: str, output: str, record_path: str | None, workers: int,
-             config_path: str = configuration.CONFIG) -> list[str]:
+             config_path: str = configuration.CONFIG, precharge: str | None = None) -> list[str]:
     """volga characterise: one cell from its netlist and stated function at one corner, to a one-cell Liberty
     file (and its JSON record)."""
     source = Path(netlist)
@@ -59,7 +59,8 @@ def any_cell(netlist: str, name: str, ports: str | None, functions: list[str], c
         if not Path(lef).is_file():
             raise VolgaError(f"LEF missing: {lef}")
         area = lef_area(Path(lef).read_text(errors="replace"), name, lef)
-    cell = make(name, block, found, inputs, stated, flop, legal, biased, drive, area, source=str(source))
+    cell = make(name, block, found, inputs, stated, flop, legal, biased, drive, area, source=str(source),
+                precharge=precharge)
     config = configuration.read(config_path)
     corner = config.corner(corner_name)
     pool = Pool(views_dir() / "runs", workers)

@@ -105,6 +105,31 @@ def combinational(cell: Cell, settings: Settings, slew: float, load: float, quie
     return found
 
 
+def dynamic(cell: Cell, settings: Settings, slew: float, load: float) -> list[Instance]:
+    """Dynamic logic: inputs move only in precharge, or rise in evaluate. For each data input, with the
+    others at the level that lets it through: the clock evaluates with the input low, the input rises
+    (its arc), the clock precharges, the input falls and rises again in precharge, the clock evaluates
+    and precharges (the clock's arcs), and, with the input low, the clock moves where nothing switches."""
+    clock, evaluate_level = cell.dynamic
+    found = []
+    for pin in cell.free:
+        if pin == clock:
+            continue
+        through = [side for side in side_states(cell, tuple(p for p in cell.free if p != clock), (pin,))
+                   if any(levels(cell, {**cell.held, **side, clock: evaluate_level, pin: 0}, None)[o]
+                          != levels(cell, {**cell.held, **side, clock: evaluate_level, pin: 1}, None)[o] for o in cell.outputs)]
+        if not through:
+            raise VolgaError(f"{cell.name}: no level of the other inputs lets {pin} through in evaluate")
+        side = through[0]
+        first = {**cell.held, **side, clock: 1 - evaluate_level, pin: 0}
+        precharge = 1 - evaluate_level
+        moves = [(clock, evaluate_level), (pin, 1), (clock, precharge), (pin, 0), (pin, 1), (clock, evaluate_level),
+                 (clock, precharge), (pin, 0), (clock, evaluate_level), (clock, precharge)]
+        events, stop = schedule(cell, settings, 0.2e-9, moves, slew, load, first)
+        found.append(Instance(f"d{len(found)}", first, events, load, stop, side=side))
+    return found
+
+
 def sequential(cell: Cell, settings: Settings, slew: float, load: float) -> list[Instance]:
     """For each data input of the next state and each level of the others that lets it through: one
     instance that loads a known state, stores each level by the clock (the timed edges), and moves clock

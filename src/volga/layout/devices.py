@@ -263,3 +263,82 @@ def node_metal(canvas: Canvas, ch: Chain, k: int, lo: float | None = None, hi: f
         m1[1], m1[3] = min(m1[1], net_to), max(m1[3], net_to)
     canvas.box("Metal1", *m1)
     return tuple(m1)
+
+
+@dataclass
+class Strip(Chain):
+    """A chain whose devices may differ in length (l is the longest), with contacts only at the
+    nodes marked contacted. Two gates with an uncontacted node between them stand Gat.b apart, or,
+    where their widths differ, Act.c and Gat.d from the step in the Activ, which is then the node.
+    Where the narrower device of a contacted node cannot hold a contact, the node takes its contacts
+    in the wider device's band and the Activ widens round them, as in the kit's PCells."""
+    lengths: list[float] = field(default_factory=list)
+    gates: list[tuple[float, float]] = field(default_factory=list)
+    contacted: list[bool] = field(default_factory=list)
+
+    def gate(self, k: int) -> tuple[float, float]:
+        return self.gates[k]
+
+    def node_span(self, k: int) -> tuple[float, float]:
+        lo, hi = super().node_span(k)
+        if hi - lo >= rule("Cnt.a") + 2 * rule("Cnt.c") - 1e-9:
+            return lo, hi
+        near = [self.span(i) for i in (k - 1, k) if 0 <= i < len(self.widths)]
+        return max(near, key=lambda s: s[1] - s[0])
+
+
+def strip(canvas: Canvas, model: str, first: float, widths: list[float], lengths: list[float],
+          contacted: list[bool], edge: float, top: bool) -> Strip:
+    """Draw the Activ and the gates of one strip of devices in series, node 0 centred on x = first.
+    Nodes are placed from the left at the closest that the rules allow; returns the strip."""
+    n = len(widths)
+    if model not in THIN:
+        raise VolgaError(f"{canvas.name}: a diffusion strip is drawn for thin-oxide devices only, not {model}")
+    if len(lengths) != n or len(contacted) != n + 1 or not (contacted[0] and contacted[-1]):
+        raise VolgaError(f"{canvas.name}: {n} devices need {n} lengths and {n + 1} nodes with both ends "
+                         f"contacted, not {len(lengths)} and {contacted}")
+    cnt, enc = rule("Cnt.a"), rule("Cnt.c")
+    fits = cnt + 2 * enc
+    half = snap(cnt / 2 + enc)
+
+    def clearance(k: int, i: int) -> float:
+        # from the centre of contacted node k to the edge of gate i
+        near = [widths[j] for j in (k - 1, k) if 0 <= j < n]
+        if max(near) < fits - 1e-9:
+            raise VolgaError(f"{canvas.name}: node {k} of the {model} strip holds no contact "
+                             f"(widths {near} um)")
+        out = cnt / 2 + rule("Cnt.f")
+        if min(near) < fits - 1e-9 and widths[i] < max(near):
+            out = max(out, half + rule("Gat.d"))
+        return out
+
+    def inner(left: float, right: float) -> tuple[float, float]:
+        # from the gate on the left to an uncontacted node, and from the node to the gate on the right
+        if left == right:
+            return rule("Gat.b") / 2, rule("Gat.b") / 2
+        return (rule("Act.c"), rule("Gat.d")) if left > right else (rule("Gat.d"), rule("Act.c"))
+
+    nodes, gates = [snap(first)], []
+    for i in range(n):
+        if contacted[i]:
+            g1 = snap(nodes[i] + clearance(i, i))
+        else:
+            g1 = snap(nodes[i] + inner(widths[i - 1], widths[i])[1])
+        g2 = snap(g1 + lengths[i])
+        gates.append((g1, g2))
+        nodes.append(snap(g2 + (clearance(i + 1, i) if contacted[i + 1] else inner(widths[i], widths[i + 1])[0])))
+    s = Strip(model, nodes, widths, max(lengths), snap(edge), top, lengths, gates, contacted)
+
+    # each device from node to node, past a contacted inner node by half a contact so that the wider
+    # keeps Act.c; each contacted node a contact's width of Activ with Cnt.c round it
+    for i in range(n):
+        y1, y2 = s.span(i)
+        x1 = nodes[i] - (cnt / 2 if 0 < i and contacted[i] else 0.0)
+        x2 = nodes[i + 1] + (cnt / 2 if i + 1 < n and contacted[i + 1] else 0.0)
+        canvas.box("Activ", x1, y1, x2, y2)
+        canvas.box("GatPoly", gates[i][0], y1 - rule("Gat.c"), gates[i][1], y2 + rule("Gat.c"))
+    for k in range(n + 1):
+        if contacted[k]:
+            y1, y2 = s.node_span(k)
+            canvas.box("Activ", nodes[k] - half, y1, nodes[k] + half, y2)
+    return s

@@ -74,7 +74,8 @@ def _module(record: dict) -> list[str]:
             raise VolgaError(f"{cell}: output {port} has no function")
         functions[port] = _expression(cell, f"the function of {port}", function, inputs + state)
         read |= functions[port].names
-    arcs = [_arc(cell, arc, inputs, outputs, ff is not None) for arc in record.get("arcs") or []]
+    clocked = ff is not None or any(isinstance(pin, dict) and pin.get("clock") for pin in pins.values())
+    arcs = [_arc(cell, arc, inputs, outputs, clocked) for arc in record.get("arcs") or []]
     read |= {arc["related_pin"] for arc in arcs} | {arc["pin"] for arc in arcs if arc["pin"] in inputs}
     unread = frozenset(port for port in inputs if port not in read)
     modes = bool(outputs and unread)
@@ -88,6 +89,8 @@ def _module(record: dict) -> list[str]:
     out += [f"  input {port};" for port in inputs] + [f"  output {port};" for port in outputs]
     if supplies:
         out += ["`ifdef USE_POWER_PINS", *[f"  inout {port};" for port in supplies], "`endif"]
+    if ff is None and any(arc["timing_type"] in LIMITS for arc in arcs):
+        out.append("  reg notifier;")
     if ff is not None:
         out.append(f"  reg {state[0]}, notifier;")
         if len(state) > 1:
@@ -133,7 +136,9 @@ def _specify(cell: str, arcs: list[dict], data: str) -> list[str]:
         if key in seen:
             raise VolgaError(f"{cell}: two delay arcs from {key[0]} to {key[1]}")
         seen.add(key)
-        rise, fall = (_ns(_middle(cell, arc, table)) for table in ("cell_rise", "cell_fall"))
+        # dynamic logic has one edge from its data inputs: the other takes the same delay
+        rise, fall = (_ns(_middle(cell, arc, table if table in arc else other))
+                      for table, other in (("cell_rise", "cell_fall"), ("cell_fall", "cell_rise")))
         # no polarity (-=>): Yosys refuses it, and Liberty holds the sense
         if kind == "combinational":
             lines.append(f"    ({arc['related_pin']} => {arc['pin']}) = ({rise}, {fall});")
@@ -173,15 +178,17 @@ def _arc(cell: str, arc, inputs: list[str], outputs: list[str], stored: bool) ->
     if kind not in DELAYS + LIMITS:
         raise VolgaError(f"{cell}: arc {related}->{pin} has timing_type {kind!r}, which the Verilog writer does not know")
     if kind != "combinational" and not stored:
-        raise VolgaError(f"{where} on a cell with no ff")
+        raise VolgaError(f"{where} on a cell with no ff and no clock pin")
     if related not in inputs or pin not in (outputs if kind in DELAYS else inputs):
         raise VolgaError(f"{where} does not run from an input to {'an output' if kind in DELAYS else 'an input'}")
     if kind in DELAYS:
         if kind == "combinational" and arc.get("timing_sense", "non_unate") not in SENSES:
             raise VolgaError(f"{where} has timing_sense {arc['timing_sense']!r}")
-        tables = ["cell_rise", "cell_fall"]
-        if missing := [table for table in tables if table not in arc]:
-            raise VolgaError(f"{where} has no {missing[0]}")
+        tables = [table for table in ("cell_rise", "cell_fall") if table in arc]
+        if kind != "combinational" and len(tables) < 2:
+            raise VolgaError(f"{where} has no {'cell_fall' if 'cell_rise' in tables else 'cell_rise'}")
+        if not tables:
+            raise VolgaError(f"{where} has neither cell_rise nor cell_fall")
     else:
         tables = [table for table in ("rise_constraint", "fall_constraint") if table in arc]
         if not tables:

@@ -1,0 +1,124 @@
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+POST = REPO / "benches" / "dand4_noise.py"
+CASES = REPO / "tests" / "cases" / "dand4_noise"
+RAW = "dand4_noise.txt"
+LEVELS = re.compile(r"^(\w+) = (\S+)$", re.M)
+ROWS = {"share": "dand4_charge_share", "hold": "dand4_keeper"}
+
+
+def good() -> dict[str, str]:
+    return dict(LEVELS.findall((CASES / "good.txt").read_text()))
+
+
+def good_at(vdd: float) -> dict[str, str | float]:
+    """The good case at another supply, both instances fired to that vdd."""
+    return good() | {"vdd_v": vdd, "share_fired_v": vdd, "hold_fired_v": vdd}
+
+
+def write(folder: Path, levels: dict[str, str | float]) -> Path:
+    (folder / RAW).write_text("".join(f"{name} = {value}\n" for name, value in levels.items()))
+    return folder
+
+
+def run_post(folder: Path, vdd: str = "1.2") -> subprocess.CompletedProcess:
+    """The post script as signoff runs it: its own process, SIGNOFF_DIR and SIGNOFF_VDD set."""
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": vdd}
+    return subprocess.run([sys.executable, str(POST)], cwd=REPO, env=env, capture_output=True, text=True, timeout=60)
+
+
+def figures(done: subprocess.CompletedProcess) -> dict[str, float]:
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in LEVELS.findall(done.stdout)}
+
+
+def failure(done: subprocess.CompletedProcess) -> str:
+    assert done.returncode == 1, done.stdout
+    reason = done.stderr.strip()
+    assert reason and "\n" not in reason, f"not a one-line reason: {reason!r}"
+    return reason
+
+
+def spec_row(name: str) -> dict:
+    rows = tomllib.loads((REPO / "signoff" / "volga.limits.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+def test_good_levels_give_the_hand_figures(tmp_path):
+    # by hand: 6 mV of 1.2 V is 0.5 %, 3.6 mV is 0.3 %
+    found = figures(run_post(write(tmp_path, good())))
+    assert found == pytest.approx({"share_pct": 0.5, "hold_pct": 0.3}, rel=1e-6)
+
+
+def test_slow_corner_supply(tmp_path):
+    # by hand: 54 mV of 1.08 V is 5 %, 10.8 mV is 1 %
+    levels = good_at(1.08) | {"share_max_v": 0.054, "hold_max_v": 0.0108}
+    found = figures(run_post(write(tmp_path, levels), vdd="1.08"))
+    assert found == pytest.approx({"share_pct": 5.0, "hold_pct": 1.0}, rel=1e-6)
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.08, 1.32])
+@pytest.mark.parametrize("instance", ROWS)
+def test_a_level_just_past_the_limit_is_past_it(tmp_path, instance, vdd):
+    row = spec_row(ROWS[instance])
+    bar = row["max"]
+    levels = good_at(vdd) | {f"{instance}_max_v": 1.001 * bar / 100 * vdd}
+    found = figures(run_post(write(tmp_path, levels), vdd=str(vdd)))
+    figure = found[row["figure"].split(".", 1)[1]]
+    assert bar < figure < 1.002 * bar
+
+
+@pytest.mark.parametrize("instance", ROWS)
+def test_a_level_just_inside_the_limit_is_inside_it(tmp_path, instance):
+    row = spec_row(ROWS[instance])
+    bar = row["max"]
+    levels = good() | {f"{instance}_max_v": 0.999 * bar / 100 * 1.2}
+    found = figures(run_post(write(tmp_path, levels)))
+    assert 0.998 * bar < found[row["figure"].split(".", 1)[1]] < bar
+
+
+@pytest.mark.parametrize("instance", ROWS)
+def test_an_instance_that_never_fired_fails(tmp_path, instance):
+    levels = good() | {f"{instance}_fired_v": 0.6}
+    assert "never discharged" in failure(run_post(write(tmp_path, levels)))
+
+
+def test_missing_file_fails(tmp_path):
+    assert "missing" in failure(run_post(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["vdd_v", "share_fired_v", "hold_fired_v", "share_max_v", "hold_max_v"])
+def test_lost_line_fails(tmp_path, name):
+    levels = good()
+    del levels[name]
+    assert name in failure(run_post(write(tmp_path, levels)))
+
+
+def test_line_written_twice_fails(tmp_path):
+    (tmp_path / RAW).write_text((CASES / "good.txt").read_text() + "hold_max_v = 0\n")
+    assert "twice" in failure(run_post(tmp_path))
+
+
+@pytest.mark.parametrize("case", ["garbled_line.txt", "garbled_value.txt"])
+def test_garbled_file_fails(tmp_path, case):
+    (tmp_path / RAW).write_text((CASES / case).read_text())
+    failure(run_post(tmp_path))
+
+
+def test_deck_at_another_supply_fails(tmp_path):
+    assert "vdd_v" in failure(run_post(write(tmp_path, good()), vdd="1.08"))
+
+
+def test_garbled_supply_fails(tmp_path):
+    assert "SIGNOFF_VDD" in failure(run_post(write(tmp_path, good()), vdd="1,2"))

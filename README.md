@@ -67,8 +67,9 @@ cell:
         --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
         --corner typ_1p20V_25C -o build/views/kit/sg13g2_nand2_1.typ_1p20V_25C.lib
 
-A flip-flop takes `--clock CLK --next-state D --output Q`, and a gated cell `--legal "SLEEP & PARK"`
-and `--bias VGND=open`.
+A flip-flop takes `--clock CLK --next-state D --output Q`, a gated cell `--legal "SLEEP & PARK"`
+and `--bias VGND=open`, and a domino gate `--precharge "!CLK"` (inputs move while CLK is low and
+rise only while it is high) with `--bias VGND=0`.
 
 ## Cells drawn
 
@@ -80,6 +81,8 @@ and `--bias VGND=open`.
 | vo_fsw_8 | 8-finger footer with Parker, VGND to VSS | 27 | 65.32 |
 | vo_dff_1 | rising-edge D flip-flop, on VSS | 17 | 41.13 |
 | vo_dfftm_1 | tri-mode retention D flip-flop: vo_dff_1's core on VGND, its own footer and Parker | 21 | 50.80 |
+| vo_dand4_1 | footed domino AND, Y = CLK & A & B & C & D, foot on VGND, output on VSS | 8 | 19.35 |
+| vo_iso_1 | isolation AND, X = A & SLEEP on VSS, SLEEP's NMOS below A's | 5 | 12.10 |
 
 The rest of the first release, and every other open item, stands on signoff/pending.
 
