@@ -33,3 +33,22 @@ vo_dff_1 was measured alone before any other flip-flop or domino gate was charac
 grid, took 119 s of wall time and 234 s of CPU time in 90 ngspice runs. The constraint searches took
 8 to 12 bisection steps, against the 7 that the estimate of "Design review of the Volga plan", R23
 took.
+
+## With vo_dand4_1 and vo_iso_1
+
+The same command on 8 cores at commit 9d867e9, 2026-12-23, with eight cells, gave these stage
+times. No 2-core run was made at this commit.
+
+| stage | 8 cores |
+|---|---|
+| install | 11 s |
+| netlist and build | 4.3 s |
+| kitref (four kit cells) and views | 291 s (4.9 min) |
+| `signoff run` on both configurations | 86 s |
+| tests | 51 s |
+| whole run | 443 s (7.4 min) |
+
+The views stage ran 1548 ngspice runs in 2260 CPU-seconds: vo_dfftm_1 766 s, vo_dand4_1 688 s,
+vo_dff_1 649 s, vo_iso_1 89 s, vo_inv_2 65 s and vo_fsw_8 1 s. vo_dand4_1's setup and hold searches
+take one deck a grid point, like the flip-flops', with the rising and falling searches of setup as
+two instances in it.

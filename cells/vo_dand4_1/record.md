@@ -34,7 +34,7 @@ always-on logic (Volga architecture, section 2). On VSS, Y is a true 0 and needs
 | MNO | sg13_lv_nmos | 0.50 | 0.13 | Y, VSS | X | 0.50 |
 
 Every device is one finger, the NMOS bodies on VSS and the PMOS bodies on VDD. The first widths are
-the lead's estimates. The sizing changed the stack, the foot and MPO, and added no device.
+those of the first schematic. The sizing changed the stack, the foot and MPO, and added no device.
 
 ## Evaluate speed
 
@@ -116,8 +116,8 @@ reaches 0.50 V. Precharge devices on n1 and n2 are not needed.
 All runs use ngspice-45 with the kit's models as signoff includes them, one thread, seed 1, on the
 working tree on 2026-12-23, with 2 cores.
 
-- N1: `signoff sim signoff/volga.toml dand4_noise --schematic -j 2 --out /tmp/dand4_runs/n1`.
-- N2: the same with `--corner slow_1p08V_125C --at tlate=100p,100n,900n --out /tmp/dand4_runs/n2`.
+- N1: `signoff sim signoff/volga.toml dand4_noise --schematic -j 2`, into a scratch folder.
+- N2: the same with `--corner slow_1p08V_125C --at tlate=100p,100n,900n`.
 - P1: N1's typical and slow decks run by ngspice, measuring X and n1 to n3 as well.
 - K0: N1's decks run by ngspice with MK taken out of the cell netlist.
 - K1: N1's slow header and cell netlist, with and without MK, the same two instances with A, B and C
