@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -9,6 +8,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from benchpost import figures, one_line_failure
 
 REPO = Path(__file__).resolve().parents[1]
 POST = REPO / "benches" / "fsw.py"
@@ -32,18 +33,6 @@ def write_levels(tmp_path: Path, active: float, sleep: float, vdd: float) -> Pat
     (tmp_path / "fsw_vgnd.txt").write_text(
         f"vgnd_active_v = {active:.10e}\nvgnd_sleep_v = {sleep:.10e}\nvdd_v = {vdd:.10e}\n")
     return tmp_path
-
-
-def figures(done: subprocess.CompletedProcess) -> dict[str, float]:
-    assert done.returncode == 0, done.stderr
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-
-
-def one_line_failure(done: subprocess.CompletedProcess) -> str:
-    assert done.returncode != 0
-    reason = done.stderr.strip()
-    assert reason and "\n" not in reason, f"not a one-line reason: {reason!r}"
-    return reason
 
 
 def spec_row(name: str) -> dict:

@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import importlib.util
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from benchpost import figures, one_line_failure
 from volga import spice, spicenet
 
 REPO = Path(__file__).resolve().parents[1]
@@ -67,18 +67,6 @@ def write_levels(tmp_path: Path, idd_a0: float, idd_a60: float, vdd: float = 1.2
         f"idd_a0_a = {idd_a0:.10e}\nidd_a60_a = {idd_a60:.10e}\na_a60_v = {0.6 * vdd:.10e}\n"
         f"x_a60_v = 1.0000000000e-07\nvdd_v = {vdd:.10e}\n")
     return tmp_path
-
-
-def figures(done: subprocess.CompletedProcess) -> dict[str, float]:
-    assert done.returncode == 0, done.stderr
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-
-
-def one_line_failure(done: subprocess.CompletedProcess) -> str:
-    assert done.returncode != 0
-    reason = done.stderr.strip()
-    assert reason and "\n" not in reason, f"not a one-line reason: {reason!r}"
-    return reason
 
 
 def limit() -> float:

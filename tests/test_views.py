@@ -140,3 +140,27 @@ def test_views_commit(project, monkeypatch):
     monkeypatch.setenv("CI", "true")
     with pytest.raises(VolgaError, match="never in CI"):
         commit_views(project)
+
+
+# an arc of one edge is dynamic logic's, from its data inputs, and needs a marked clock pin
+def test_one_edge_arc_needs_a_clock_pin(project, cases):
+    inv = record(cases, "vo_inv_2.typ_1p20V_25C.json")
+    arc = inv["arcs"][0]
+    del arc["cell_fall"], arc["fall_transition"]
+    with pytest.raises(VolgaError, match="has no cell_fall"):
+        write_verilog([inv], project / "volga.v")
+    inv["pins"]["A"]["clock"] = True
+    body = module(write_verilog([inv], project / "volga.v").read_text(), "vo_inv_2")
+    assert f"(A => Y) = ({middle(arc, 'cell_rise')}, {middle(arc, 'cell_rise')});" in body
+
+
+def test_constraint_on_a_cell_without_clock_fails_and_with_one_declares_notifier(project, cases):
+    inv = record(cases, "vo_inv_2.typ_1p20V_25C.json")
+    setup = {"pin": "A", "related_pin": "A", "timing_type": "setup_rising", "index_1": [0.1, 0.2, 0.3],
+             "index_2": [0.1, 0.2, 0.3], "rise_constraint": [[0.01] * 3, [0.02] * 3, [0.03] * 3]}
+    inv["arcs"].append(setup)
+    with pytest.raises(VolgaError, match="no ff and no clock pin"):
+        write_verilog([inv], project / "volga.v")
+    inv["pins"]["A"]["clock"] = True
+    body = module(write_verilog([inv], project / "volga.v").read_text(), "vo_inv_2")
+    assert "  reg notifier;" in body and "$setup(posedge A, posedge A, 0.020, notifier);" in body

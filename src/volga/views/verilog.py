@@ -184,11 +184,10 @@ def _arc(cell: str, arc, inputs: list[str], outputs: list[str], stored: bool) ->
     if kind in DELAYS:
         if kind == "combinational" and arc.get("timing_sense", "non_unate") not in SENSES:
             raise VolgaError(f"{where} has timing_sense {arc['timing_sense']!r}")
+        # only dynamic logic, whose clock pin is marked, has arcs of one edge
         tables = [table for table in ("cell_rise", "cell_fall") if table in arc]
-        if kind != "combinational" and len(tables) < 2:
+        if not tables or (len(tables) < 2 and (kind != "combinational" or not stored)):
             raise VolgaError(f"{where} has no {'cell_fall' if 'cell_rise' in tables else 'cell_rise'}")
-        if not tables:
-            raise VolgaError(f"{where} has neither cell_rise nor cell_fall")
     else:
         tables = [table for table in ("rise_constraint", "fall_constraint") if table in arc]
         if not tables:
